@@ -1,0 +1,37 @@
+# Watnel afferent channel
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIM := signoff sim signoff/watnel.toml
+
+.PHONY: all test unit signoff tuning schmitt-thresholds shaper-headroom clean
+
+all: test
+
+# run the project's own tests, then every sign-off configuration whole
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+# print the tuning curve at typical in both ranges and plot it
+tuning:
+	$(SIM) tuning --corner typical | tee build/tuning.log
+	$(PYTHON) -m watnel.plot_tuning build/signoff/watnel.sim.tuning/spec doc/tuning.png
+
+# Schmitt thresholds at both supply ends and both temperature ends, tt
+schmitt-thresholds:
+	$(SIM) schmitt --corner typical --at vdd=1.62,1.98 --at temp=0,70
+
+# shaper tail headroom at ss, 0 C, 1.62 V with VINT = 0.8 V
+shaper-headroom:
+	$(SIM) headroom --corner slow_cold --at vdd=1.62
+
+clean:
+	rm -rf build

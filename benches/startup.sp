@@ -1,0 +1,61 @@
+Watnel reference start-up
+.param ramp = 10u
+
+* supply ramp, with the range and trim pins tied to it (code 13, high range)
+Vsupply vdd 0 DC {vdd} PWL(0 0 {ramp} {vdd})
+Rrange vdd range 1k
+Rtrim3 vdd trim3 1k
+Rtrim2 vdd trim2 1k
+Rtrim0 vdd trim0 1k
+Rtrim4 trim4 0 1k
+Rtrim1 trim1 0 1k
+Xbias vdd 0 range trim4 trim3 trim2 trim1 trim0 ib_tail ib_leak ib_schmitt ib_oneshot watnel_bias
+
+* client diodes behind sense sources
+Vsense_ib_tail tail_diode ib_tail 0
+XMTAIL tail_diode tail_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vsense_ib_leak ib_leak leak_diode 0
+XMLEAK1 leak_diode leak_diode 0 0 sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLEAK2 leak_diode leak_diode 0 0 sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLEAK3 leak_diode leak_diode 0 0 sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLEAK4 leak_diode leak_diode 0 0 sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLEAK5 leak_diode leak_diode 0 0 sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLEAK6 leak_diode leak_diode 0 0 sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLEAK7 leak_diode leak_diode 0 0 sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLEAK8 leak_diode leak_diode 0 0 sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLEAK9 leak_diode leak_diode 0 0 sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLEAK10 leak_diode leak_diode 0 0 sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Vsense_ib_schmitt ib_schmitt schmitt_diode 0
+XMSCHMITT schmitt_diode schmitt_diode 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vsense_ib_oneshot ib_oneshot oneshot_diode 0
+XMONESHOT oneshot_diode oneshot_diode 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* bias lines as in the channel
+Cw_ib_tail ib_tail 0 20f
+Cw_ib_leak ib_leak 0 20f
+Cw_ib_schmitt ib_schmitt 0 20f
+Cw_ib_oneshot ib_oneshot 0 20f
+
+.nodeset v(xbias.ngate)=0.46 v(xbias.pgate)={vdd-0.34}
+.options method=gear
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* settled currents from the operating point
+op
+let ramp_end_fast = 10e-6
+let ramp_end_slow = 1e-3
+print i(vsense_ib_tail) i(vsense_ib_leak) i(vsense_ib_schmitt) i(vsense_ib_oneshot) ramp_end_fast ramp_end_slow > startup_target.txt
+
+* 10 us ramp, then 1 ms ramp, each from zero
+save i(vsense_ib_tail) i(vsense_ib_leak) i(vsense_ib_schmitt) i(vsense_ib_oneshot)
+tran 1u 10.01m 0 20u uic
+wrdata startup_fast.txt i(vsense_ib_tail) i(vsense_ib_leak) i(vsense_ib_schmitt) i(vsense_ib_oneshot)
+alterparam ramp = 1m
+reset
+tran 1u 11m 0 20u uic
+wrdata startup_slow.txt i(vsense_ib_tail) i(vsense_ib_leak) i(vsense_ib_schmitt) i(vsense_ib_oneshot)
+.endc
+.end

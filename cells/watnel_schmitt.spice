@@ -1,0 +1,36 @@
+* Watnel threshold trigger
+
+.subckt watnel_schmitt vdd vss vmem ib_schmitt fire
+
+* mirror ib_schmitt to both rails
+XMN0 ib_schmitt ib_schmitt vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ long L: mirror accuracy at 2 nA
+XMN1 pbias ib_schmitt vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ quarter of XMN0, narrow W gives about 0.7 nA
+XMP0 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ lvt: low V_SG at under 1 nA
+
+* compare vmem with two V_GS above vss
+* Hysteresis sinks extra current from sense once gain rises. Do not switch a pull-up on sense
+* from fire instead, because that switch's gate kicks sense against each edge and fire chatters.
+XMI1 sense vmem input vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ lvt, narrow, 40 um in two: sets V_H, flatter over temperature
+XMI2 input vmem shift vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ second half of the input stack
+XMD1 shift shift diode vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ same as the input: second V_GS
+XMD2 diode shift vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ second half of the diode stack
+XMPL sense pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ about 3 nA load sets V_H, long L for output resistance
+XMH sense ib_schmitt hyst vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ about 1 nA: V_L at two thirds of the load
+XMS hyst gain vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ small switch, on early in the gain swing
+
+* turn sense into a rail-to-rail gain node
+XMG gain sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ standard V_th: lvt leaks past the 2 nA sink at ff, 70 C
+XMGN gain ib_schmitt vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 2 nA sink
+
+* buffer gain through two starved inverters
+XMA1 inv1p pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 16x the reference: quick firebar
+XMA2 firebar gain inv1p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ standard V_th: no leakage when off
+XMA3 firebar gain inv1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum gate load
+XMA4 inv1n ib_schmitt vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 4x XMN0: quick firebar
+
+XMB1 inv2p pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 20x the reference: fast fire edge
+XMB2 fire firebar inv2p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ standard V_th: lvt leaks 2 nA at 70 C
+XMB3 fire firebar inv2n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
+XMB4 inv2n ib_schmitt vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 5x XMN0: fast fire edge
+
+.ends watnel_schmitt

@@ -1,0 +1,166 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from watnel import measure
+
+CASES = Path(__file__).parent / "cases"
+
+
+def spike_train(rate, width, count, vdd=1.8, first=1e-3, step=1e-6):
+    """A rail-to-rail pulse train with 1 us edges sampled every step."""
+    time = np.arange(0, first + count / rate + 2e-3, step)
+    spike = np.zeros_like(time)
+    for index in range(count):
+        start = first + index / rate
+        spike += np.clip((time - start) / 1e-6, 0, 1) * np.clip((start + width - time) / 1e-6, 0, 1)
+    return time, spike * vdd
+
+
+def write_trace(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, data)
+
+
+# rate
+
+def test_rate_known_answer():
+    time, spike = spike_train(375.0, 270e-6, 7)
+    assert measure.rate_hz(time, spike, 1.8) == pytest.approx(375.0, rel=1e-3)
+
+
+def test_rate_low_range_known_answer():
+    time, spike = spike_train(41.0, 270e-6, 5, step=5e-6)
+    assert measure.rate_hz(time, spike, 1.8) == pytest.approx(41.0, rel=1e-3)
+
+
+def test_rate_is_zero_without_spikes():
+    time = np.linspace(0, 0.02, 1000)
+    assert measure.rate_hz(time, np.zeros_like(time), 1.8) == 0.0
+
+
+def test_rate_ignores_the_first_interval():
+    time, spike = spike_train(375.0, 270e-6, 6)
+    # an early extra spike from the operating point
+    spike += 1.8 * ((time > 0.2e-3) & (time < 0.4e-3))
+    assert measure.rate_hz(time, spike, 1.8) == pytest.approx(375.0, rel=1e-3)
+
+
+def test_rising_edge_is_not_the_falling_one():
+    time, spike = spike_train(100.0, 270e-6, 1)
+    edges = measure.rising_edges(time, spike, 0.9)
+    assert edges == pytest.approx([1.0005e-3], abs=2e-6)
+
+
+def test_spike_count():
+    time, spike = spike_train(375.0, 270e-6, 4)
+    assert measure.spike_count(time, spike, 1.8) == 4
+
+
+# power
+
+def test_power_known_answer():
+    time = np.linspace(0, 1e-2, 101)
+    current = np.full_like(time, -139e-9)
+    assert measure.average_power_nw(time, current, 1.8, 2e-3, 8e-3) == pytest.approx(250.2, rel=1e-6)
+
+
+def test_power_window_outside_trace_fails():
+    time = np.linspace(0, 1e-2, 101)
+    with pytest.raises(measure.MeasurementError):
+        measure.average_power_nw(time, np.ones_like(time), 1.8, 2e-3, 2e-2)
+
+
+# settling
+
+def test_settle_known_answer():
+    time = np.linspace(0, 10e-3, 10001)
+    current = 20e-9 * (1 - np.exp(-(time - 1e-3).clip(0) / 0.5e-3))
+    # 5% band is entered after ln(20) time constants
+    expected = 0.5 * np.log(20)
+    assert measure.settle_ms(time, current, 20e-9, 1e-3) == pytest.approx(expected, rel=1e-2)
+
+
+def test_settle_stuck_at_zero_gives_run_length():
+    time = np.linspace(0, 10e-3, 1001)
+    current = np.full_like(time, 3e-12)
+    assert measure.settle_ms(time, current, 20e-9, 10e-6) == pytest.approx(9.99, rel=1e-6)
+
+
+def test_settle_against_own_final_value_is_not_used():
+    # a run that ends at a wrong current has not settled, whatever it did before
+    time = np.linspace(0, 10e-3, 1001)
+    current = np.where(time < 5e-3, 20e-9, 10e-9)
+    assert measure.settle_ms(time, current, 20e-9, 10e-6) == pytest.approx(9.99, rel=1e-6)
+
+
+def test_settle_overshoot_counts_until_the_last_exit():
+    time = np.linspace(0, 10e-3, 10001)
+    current = np.where(time < 3e-3, 30e-9, 20e-9)
+    assert measure.settle_ms(time, current, 20e-9, 1e-3) == pytest.approx(2.0, abs=2e-3)
+
+
+def test_settle_zero_target_fails():
+    time = np.linspace(0, 10e-3, 11)
+    with pytest.raises(measure.MeasurementError):
+        measure.settle_ms(time, np.zeros_like(time), 0.0, 1e-3)
+
+
+# rising
+
+def test_rising_accepts_a_flat_top():
+    assert measure.rising(0, [250, 340, 370, 375, 375]) == 1
+
+
+def test_rising_accepts_a_dip_within_one_percent():
+    assert measure.rising(0, [250, 340, 376, 373, 375]) == 1
+
+
+def test_rising_rejects_a_falling_step():
+    assert measure.rising(0, [250, 340, 370, 360, 375]) == 0
+
+
+def test_rising_rejects_spikes_below_the_intercept():
+    assert measure.rising(1, [250, 340, 370, 375, 375]) == 0
+
+
+def test_rising_rejects_a_silent_first_input():
+    assert measure.rising(0, [0, 340, 370, 375, 375]) == 0
+
+
+def test_rising_rejects_a_dead_channel():
+    assert measure.rising(0, [0, 0, 0, 0, 0]) == 0
+
+
+def test_min_step_in_both_orders():
+    assert measure.min_step_pct([100, 150, 190, 200]) == pytest.approx(5.0)
+    assert measure.min_step_pct([100, 110, 190, 200]) == pytest.approx(5.0)
+    assert measure.min_step_pct([100, 180, 185, 200]) == pytest.approx(2.5)
+
+
+# traces
+
+def test_read_trace_round_trip(tmp_path):
+    time, spike = spike_train(375.0, 270e-6, 3)
+    write_trace(tmp_path / "t.txt", {"time": time, "v(spike)": spike})
+    trace = measure.read_trace(tmp_path / "t.txt")
+    assert trace["v(spike)"] == pytest.approx(spike)
+
+
+def test_read_trace_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        measure.read_trace(tmp_path / "absent.txt")
+
+
+def test_read_trace_garbled_line_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.read_trace(CASES / "garbled_trace.txt")
+
+
+def test_read_trace_short_row_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.read_trace(CASES / "short_row_trace.txt")

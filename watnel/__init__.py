@@ -1,0 +1,1 @@
+"""Watnel measurement and model code."""
