@@ -22,8 +22,8 @@ signoff:
 
 # print the tuning curve at typical in both ranges and plot it
 tuning:
-	$(SIM) tuning --corner typical | tee build/tuning.log
-	$(PYTHON) -m watnel.plot_tuning build/signoff/watnel.sim.tuning/spec doc/tuning.png
+	$(SIM) tuning --corner typical
+	$(PYTHON) -m watnel.plot_tuning build/signoff/watnel.sim.tuning/spec/tuning/typical doc/tuning.png
 
 # Schmitt thresholds at both supply ends and both temperature ends, tt
 schmitt-thresholds:

@@ -28,6 +28,10 @@ Rtrim0 trim0_drive trim0 1k
 * channel
 Xdut vdd 0 vin vint range trim4 trim3 trim2 trim1 trim0 spike watnel
 
+* Start the operating point from the cleared one-shot latch, the state that the channel
+* powers up in. Without the hint the solver can settle on the latch's metastable point.
+.nodeset v(xdut.xoneshot.set)=0 v(xdut.xoneshot.set_b)={vdd}
+
 * spike load: an inverter sized as sky130_fd_sc_hd__inv_1 plus 5 fF, on its own supply
 Vload vload 0 {vdd}
 XMLOADP spike_b spike vload vload sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.26 as=0.26 pd=2.52 ps=2.52

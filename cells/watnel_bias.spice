@@ -35,7 +35,7 @@ XR4 rmid3 vss vss sky130_fd_pr__res_high_po_0p35 l=694 $ quarter of the loop res
 * XSSENSE pulls it down once ngate rises, so only picoamps of leakage flow through it afterwards.
 XCKICK kick vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF against about 20 fF on the node
 XSPULL kick vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ standard Vt: an lvt device leaks 3 nA through XSSENSE when hot
-XSSENSE kick ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ beats XSPULL by decades once ngate is up
+XSSENSE kick ngate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak: the kick lasts until the loop holds itself, still decades above XSPULL
 XSKICK pgate kick ngate vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ narrow and long: its off leakage would seed the loop
 
 * fixed leg, 0.61 of nominal

@@ -2,8 +2,8 @@
 .subckt watnel_membrane vdd vss imem ib_leak reset vmem
 
 * charging source
-XMPM imem imem vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ takes the shaper's output
-XMPC vmem imem vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ 1:1, long L: flat up to the threshold
+XMPM imem imem vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ standard Vt: an lvt copy leaks 70 pA at ff, 70 C
+XMPC vmem imem vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ 1:1, long L: flat up to the threshold
 
 * leak
 XMNLD1 ib_leak ib_leak vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ ten units of the leak device: exact 1:10
@@ -19,11 +19,11 @@ XMNLD10 ib_leak ib_leak vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29
 XMNLK vmem ib_leak vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ one unit, long L: little DIBL over the ramp
 
 * reset switch
-XMNRS vmem reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42     $ narrow and long: off leakage under 1 pA at ff, 70 C
+XMNRS vmem reset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58     $ long: off leakage under 1 pA at ff, 70 C; W=0.42 falls in a bin with negative pclm at ss
 
 * membrane capacitor, four units
-XCM1 vmem vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26                                                $ 1.37 pF each, sized from the measured threshold
-XCM2 vmem vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-XCM3 vmem vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-XCM4 vmem vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XCM1 vmem vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6                                                $ 1.22 pF each, sized from the measured threshold
+XCM2 vmem vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6
+XCM3 vmem vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6
+XCM4 vmem vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6
 .ends watnel_membrane

@@ -32,17 +32,35 @@ def read_trace(path):
     return {name.lower(): data[:, column] for column, name in enumerate(header)}
 
 
-def rising_edges(time, value, level):
-    """Times at which value crosses level going up, interpolated."""
+def crossings(time, value, level, rising=True):
+    """Times at which value crosses level, going up or going down, interpolated."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.shape != value.shape or time.size < 2:
         raise MeasurementError("time and value differ in length or are too short")
-    below = value[:-1] < level
-    above = value[1:] >= level
-    index = np.nonzero(below & above)[0]
+    if rising:
+        index = np.nonzero((value[:-1] < level) & (value[1:] >= level))[0]
+    else:
+        index = np.nonzero((value[:-1] > level) & (value[1:] <= level))[0]
     fraction = (level - value[index]) / (value[index + 1] - value[index])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def rising_edges(time, value, level):
+    """Times at which value crosses level going up, interpolated."""
+    return crossings(time, value, level, rising=True)
+
+
+def thresholds(time, driven, output, level):
+    """Input levels at the output's first rising and first falling crossing of level."""
+    up = crossings(time, output, level, rising=True)
+    down = crossings(time, output, level, rising=False)
+    if up.size == 0 or down.size == 0:
+        raise MeasurementError("the output does not cross its level both ways")
+    first_down = down[down > up[0]]
+    if first_down.size == 0:
+        raise MeasurementError("the output does not return after it switched")
+    return float(np.interp(up[0], time, driven)), float(np.interp(first_down[0], time, driven))
 
 
 def rate_hz(time, spike, vdd):

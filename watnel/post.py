@@ -55,14 +55,13 @@ def figures_silent(folder):
 
 def figures_intercept(folder):
     trace = measure.read_trace(folder / "intercept.txt")
-    for column in ("v(vin)", "v(vint)", "v(vdd)", "v(vmem)"):
+    for column in ("v(vin)", "v(vint)", "inet"):
         if column not in trace:
             raise measure.MeasurementError(f"intercept.txt: needs column {column}")
-    vdd = float(trace["v(vdd)"][-1])
-    crossings = measure.rising_edges(trace["v(vin)"], trace["v(vmem)"], vdd / 2)
+    crossings = measure.rising_edges(trace["v(vin)"], trace["inet"], 0.0)
     if crossings.size != 1:
         raise measure.MeasurementError(
-            f"intercept.txt: vmem crosses VDD/2 {crossings.size} times going up, expected once")
+            f"intercept.txt: membrane current turns positive {crossings.size} times, expected once")
     return {"offset_mv": (crossings[0] - float(trace["v(vint)"][-1])) * 1e3}
 
 
@@ -120,6 +119,16 @@ def figures_tuning(folder):
     return figures
 
 
+def figures_schmitt(folder):
+    trace = measure.read_trace(folder / "schmitt.txt")
+    for column in ("v(vmem)", "v(fire)", "v(vdd)"):
+        if column not in trace:
+            raise measure.MeasurementError(f"schmitt.txt: needs column {column}")
+    vdd = float(trace["v(vdd)"][-1])
+    upper, lower = measure.thresholds(trace["time"], trace["v(vmem)"], trace["v(fire)"], vdd / 2)
+    return {"vh_v": upper, "vl_v": lower, "hysteresis_mv": (upper - lower) * 1e3}
+
+
 BENCHES = {
     "rate": figures_rate,
     "silent": figures_silent,
@@ -127,6 +136,7 @@ BENCHES = {
     "startup": figures_startup,
     "power": figures_power,
     "tuning": figures_tuning,
+    "schmitt": figures_schmitt,
 }
 
 

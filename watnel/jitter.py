@@ -1,0 +1,118 @@
+"""Interspike-interval jitter at 40 Hz, estimated from .noise of the membrane current.
+
+A command bench: python3 -m watnel.jitter
+"""
+
+import os
+import sys
+
+import numpy as np
+
+from watnel import measure, spice
+
+TARGET_HZ = 40.0
+SEARCH_STEPS = 7
+LOW_FREQUENCY_HZ = 0.01
+HOLD_OHMS = 1e6
+HOLD_VOLTS = 0.5
+
+
+def find_input(env, vint, trim):
+    """Bisect the low-range input for 40 Hz, with a bounded number of runs."""
+    folder = env["folder"]
+    rate_full, _ = spice.channel_rate(folder, "jitter_full", env, vint, 0.3, False, trim, 0.12, 50e-6)
+    if rate_full < TARGET_HZ:
+        raise measure.MeasurementError(f"low range reaches only {rate_full:.1f} Hz at full scale")
+    low, high = 0.0, 0.3
+    for step in range(SEARCH_STEPS):
+        middle = (low + high) / 2
+        rate, _ = spice.channel_rate(folder, f"jitter_step{step}", env, vint, middle, False, trim, 0.15, 50e-6)
+        print(f"search step {step}: {middle * 1e3:.1f} mV gives {rate:.2f} Hz", flush=True)
+        if rate < TARGET_HZ:
+            low = middle
+        else:
+            high = middle
+    offset = (low + high) / 2
+    rate, _ = spice.channel_rate(folder, "jitter_rate", env, vint, offset, False, trim, 0.15, 50e-6)
+    return offset, rate
+
+
+def noise_body(vint, offset, trim):
+    bits = [(trim >> bit) & 1 for bit in range(5)]
+    trims = "\n".join(f"Vtrim{bit} trim{bit} 0 {{vdd*{bits[bit]}}}" for bit in range(5))
+    return f"""
+Vsupply vdd 0 {{vdd}}
+Vintercept vint 0 {vint}
+Vsensor sensor 0 dc {vint + offset} ac 1
+Rsensor sensor vin 100k
+Vrange range 0 0
+{trims}
+Xbias vdd 0 range trim4 trim3 trim2 trim1 trim0 ib_tail ib_leak ib_schmitt ib_oneshot watnel_bias
+Xshaper vdd 0 vin vint ib_tail imem watnel_shaper
+Xmembrane vdd 0 imem ib_leak reset vmem watnel_membrane
+Vreset reset 0 0
+XMSCHMITT ib_schmitt ib_schmitt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMONESHOT ib_oneshot ib_oneshot 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Rhold vmem hold {HOLD_OHMS} noisy=0
+Vhold hold 0 {HOLD_VOLTS}
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let inet = i(vhold)
+print inet > jitter_op.txt
+noise v(vmem) Vsensor dec 20 {LOW_FREQUENCY_HZ} 1e5
+setplot noise1
+wrdata jitter_noise.txt onoise_spectrum
+.endc
+"""
+
+
+def interval_charge_sigma(frequency, current_density, interval):
+    """Standard deviation of the charge that a current noise adds over one interval.
+
+    current_density is the one-sided density in A/sqrt(Hz). The interval acts as
+    a window whose power response is (sin(pi f T) / (pi f))^2, taken at its mean
+    above 1/(2T) where a logarithmic grid cannot follow its ripple.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(current_density, dtype=float) ** 2
+    window = np.where(
+        frequency < 1 / (2 * interval),
+        (np.sin(np.pi * frequency * interval) / (np.pi * frequency)) ** 2,
+        1 / (2 * (np.pi * frequency) ** 2))
+    return float(np.sqrt(np.trapezoid(density * window, frequency)))
+
+
+def main():
+    try:
+        env = spice.environment()
+        vint = float(os.environ.get("SIGNOFF_VINT", "0.55"))
+        trim = 13
+        offset, rate = find_input(env, vint, trim)
+        spice.run(env["folder"], "jitter_noise", noise_body(vint, offset, trim), env)
+        net = abs(read_single(env["folder"] / "jitter_op.txt", "inet"))
+        noise = measure.read_trace(env["folder"] / "jitter_noise.txt")
+        current = noise["onoise_spectrum"] / HOLD_OHMS
+        period = 1 / rate
+        sigma = interval_charge_sigma(noise["frequency"], current, period) / net
+    except (measure.MeasurementError, spice.SimulationError, KeyError) as error:
+        print(f"jitter: {error}", file=sys.stderr)
+        return 1
+    print(f"jitter_input_mv = {offset * 1e3:.4g}")
+    print(f"jitter_rate_hz = {rate:.6g}")
+    print(f"jitter_net_current_na = {net * 1e9:.6g}")
+    print(f"isi_jitter_pct = {sigma / period * 100:.6g}")
+    return 0
+
+
+def read_single(path, name):
+    for line in path.read_text().splitlines():
+        key, _, value = line.partition("=")
+        if key.strip().lower() == name:
+            return float(value)
+    raise measure.MeasurementError(f"{path}: no value {name}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
