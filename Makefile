@@ -8,29 +8,36 @@ SIM := signoff sim signoff/watnel.toml
 
 all: test
 
+# install the Python packages once per checkout
+DEPS := build/.deps
+$(DEPS): requirements.txt
+	$(PYTHON) -m pip install -q -r requirements.txt
+	mkdir -p build && touch $@
+
 # run the project's own tests, then every sign-off configuration whole
 test: unit signoff
 
-unit:
+unit: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(DEPS)
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 
 # print the tuning curve at typical in both ranges and plot it
-tuning:
-	$(SIM) tuning --corner typical
+# signoff sim exits non-zero when a row is missed; the plot still needs every trace
+tuning: $(DEPS)
+	$(SIM) tuning --corner typical || echo "tuning: a row is missed, see above"
 	$(PYTHON) -m watnel.plot_tuning build/signoff/watnel.sim.tuning/spec/tuning/typical doc/tuning.png
 
 # Schmitt thresholds at both supply ends and both temperature ends, tt
-schmitt-thresholds:
+schmitt-thresholds: $(DEPS)
 	$(SIM) schmitt --corner typical --at vdd=1.62,1.98 --at temp=0,70
 
 # shaper tail headroom at ss, 0 C, 1.62 V with VINT = 0.8 V
-shaper-headroom:
+shaper-headroom: $(DEPS)
 	$(SIM) headroom --corner slow_cold --at vdd=1.62
 
 clean:

@@ -1,8 +1,11 @@
 * Watnel channel fixture
 
 * supply and sensor
+* The sensor rests 100 mV below the intercept for the operating point, where the channel
+* is quiet, and steps to its input at 1 us. At an input above the intercept the channel
+* is an oscillator with no stable operating point to start from.
 Vsupply vdd 0 {vdd}
-Vsensor sensor 0 {vint + vin_offset}
+Vsensor sensor 0 PWL(0 {vint - 0.1} 1u {vint - 0.1} 1.01u {vint + vin_offset})
 Rsensor sensor vin 100k
 Vintercept vint 0 {vint}
 

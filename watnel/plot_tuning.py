@@ -39,8 +39,10 @@ def main(argv=None):
     # plot both ranges against their own axes
     figure, high_axis = plt.subplots(figsize=(5.0, 3.2), dpi=100)
     low_axis = high_axis.twinx()
-    high_axis.plot(inputs, curves["high"], "o-", color="tab:blue", label="high range")
-    low_axis.plot(inputs, curves["low"], "s--", color="tab:orange", label="low range")
+    high_axis.plot(inputs[1:], curves["high"][1:], "o-", color="tab:blue")
+    low_axis.plot(inputs[1:], curves["low"][1:], "s--", color="tab:orange")
+    high_axis.plot(inputs[:1], curves["high"][:1], "o", color="tab:blue", fillstyle="none")
+    low_axis.plot(inputs[:1], curves["low"][:1], "s", color="tab:orange", fillstyle="none")
     high_axis.set_xlabel("VIN - VINT (mV)")
     high_axis.set_ylabel("high range (Hz)", color="tab:blue")
     low_axis.set_ylabel("low range (Hz)", color="tab:orange")

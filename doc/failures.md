@@ -1,0 +1,53 @@
+# Design failures
+
+Each entry is a failure met while the first cut was built, with its cause and the fix that is in the design now. Figures come from schematic simulations at the corner named.
+
+## Bias block
+
+**Mirror ratios off by up to 2.2 times.** W-scaled copies of pfet_01v8_lvt and nfet_01v8 gave ib_schmitt 1.07 nA for 2.1 nA and non-monotonic binary trim legs. The continuous models have a strong narrow-width effect in weak inversion (the current per micrometre of a 1 um device is 2.2 times that of a 10 um one). Every ratio that matters is now made of repeated unit devices, with series stacks for the fractional trim weights, and W scaling is kept for cascodes only.
+
+**Leak-to-tail ratio 0.111 for 0.100.** The kit's weak-inversion models show about 6 %/V of drain-voltage dependence for pfet_01v8_lvt and 10 %/V for nfet_01v8 that does not fall with L, and the output devices sat a volt away from their diodes. The mirrors are now cascoded from diode stacks, with cascode widths scaled to current so that each sits at the same V_GS. A single cascode shared by the 2 nA and the 18 nA legs moved the range ratio to 9.92, so each leg has its own.
+
+**Trim switches starved at slow_cold.** The drain switches of the trim legs sit near 1 V, and body effect raised a standard device's threshold above its gate drive at 1.62 V and 0 C (ib_tail 14.6 nA at 1.62 V against 17.1 nA at 1.98 V). They are now nfet_01v8_lvt, W=4 L=0.5.
+
+**Start-up pull-up leaking 3.1 nA at fast_hot.** The held-off pull-up on the kick node was an lvt device. It is now a standard pfet_01v8, which leaks picoamps.
+
+**Output units out of saturation at fast_hot.** The 0.2 nA PMOS units (W=2 L=8) kept only 69 mV across them. They are now W=1 L=20, which keeps at least 120 mV.
+
+**Reference fell back to its off state at slow_cold.** After a 10 us supply ramp at ss and 0 C the kick ended about 10 us after the ramp, before the loop could hold itself, and the currents decayed to picoamps until leakage restarted the core 2.4 ms later (settle_ms 3.27). The sense device that ends the kick was W=1 L=2 and pulled the kick node down as soon as ngate began to rise. It is now W=0.42 L=8, so the kick lasts until the loop runs, and the reference settles in 0.17 to 0.89 ms at the three corners.
+
+## Shaper
+
+**Intercept offset of 14% of full scale from a folded rectifier.** The first rectifier copied the VINT-side current through a PMOS fold, so its NMOS copy sat at 1.4 V against 0.3 V for its diode. The copy carried 26% more current than the diode at typical, which put 0.28 nA on the membrane with the input at the intercept and made the full-scale current depend on VDD. The fold was replaced by a rectifying load: the VIN-side current is copied onto the VINT-side drain, where the copy and its diode sit at similar voltages, and only the excess reaches the output diode. This also saves 20 nA.
+
+## Membrane
+
+**Leak ratio 5.4 instead of 10.** The 1:10 leak mirror was first made by channel length (L=2 against L=20), then by width (W=10 against W=1, which gave 13). Both are distorted in weak inversion. The diode is now ten repeated units of the leak device.
+
+**Spikes below the intercept at fast_hot.** With the input 50 mV below the intercept in the low range, the channel fired five times in 0.5 s at ff, 70 C and VINT = 0.3 V. The membrane's PMOS copy was a pfet_01v8_lvt, which leaked 70 pA into the membrane with no input current, against a leak of 28 pA. The membrane's mirror is now standard pfet_01v8 (2.3 pA of leakage there). This also lowered the drain voltage of the shaper's output device.
+
+**Transient stopped at slow_cold.** Every whole-channel transient at ss and 0 C ended with "timestep too small" as the membrane reached the threshold. The reset switch, nfet_01v8 W=0.42 L=20, falls in a model bin whose pclm is negative at ss (the kit's parameter check, which the benches switch off, calls it fatal). The switch is now W=0.5 L=20.
+
+## Schmitt trigger
+
+**Threshold falling 9% from 27 C to 70 C.** V_GS at a few nanoamps deep in weak inversion has a large negative slope. The input and diode stacks are now nfet_01v8_lvt, W=0.42, 40 um long, nearer moderate inversion, which cut the slope by about 40%.
+
+**fire chattering at 0 C and 1.62 V, then a slow, wobbling snap.** A hysteresis switch gated by fire kicked the sense node against the regeneration through its gate-drain capacitance, and moving it left a feedback loop through three slow stages (fire rise 7 to 11 us). Hysteresis is now an extra 1 nA sink on the sense node, enabled by a switch on the gain node early in its swing. fire rises in 2.3 to 3.4 us.
+
+**fire latched high at fast_hot, and idle current 3 nA at 70 C.** lvt PMOS devices in the gain stage and the starved inverters leaked 1 to 2 nA with their gates at VDD. They are now standard pfet_01v8.
+
+## One-shot
+
+**Spike width sized on an unsettled bias.** The first block bench fired 20 us after start, before the 1 nA bias line had charged its gates, and read 277 us. The bench now ramps the supply and fires at 400 us, and the timing capacitor was resized on the settled bias.
+
+**Slow latch clear with crowbar current.** A 1 nA starve on the timeout inverter made the latch clear in 505 ns and cost about 1 pC per edge. The timeout inverter now has an 8 nA starve and the latch pull-ups are weaker.
+
+**Latch stuck between its states, 766 nW at full scale.** In the channel, the first latch (cross-coupled inverters with weak pull-ups, ratioed against the set and clear devices) was cleared by timeout, and the ramp was emptied as soon as an inverter on the latch node switched. That inverter switched at the latch's own trip point, so timeout was released with both latch nodes near 0.62 V, where the one-shot then drew 760 nA until the next spike. Taking the outputs from the other latch node instead locked up with fire and timeout both high at power-up. The latch is now two cross-coupled NOR gates, and the ramp switch, the reset and the spike all follow the node that moves last on a set, through one inverter. Timeout therefore keeps pulling that node low until the ramp has been emptied, and with fire and timeout both high the latch is cleared, the ramp is emptied and the channel recovers. Power at full scale is 204 nW.
+
+## Benches
+
+**Latch metastable in the operating point.** The whole-channel operating point settled on the one-shot latch's metastable point at slow_cold, and the channel then spiked 1 us into the run with the input below the intercept. The channel fixture now sets a `.nodeset` on the latch for its cleared state, the state in which the channel powers up.
+
+**Intercept sweep that did not converge.** A DC sweep of the input with the Schmitt trigger and the one-shot attached needed gmin stepping at every point and ran for more than ten minutes. The intercept bench now holds the membrane at VDD/2 and finds where its current changes sign, which is the same point as the membrane's DC level crossing VDD/2, and loads the bias outputs with copies of the client diodes.
+
+**Control variables in file names.** In ngspice's control language `$offset.txt` is read as the variable `offset.txt`. The tuning deck writes `{$offset}` inside a quoted string.
