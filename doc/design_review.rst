@@ -110,7 +110,13 @@ otherwise. Runs named ``signoff`` are ``signoff run signoff/watnel.toml``; the
        from 240 to 300 mV.
      - Risks the decoder's use of the upper input range.
      - The project row tuning_step requires each step to rise by at least 5%
-       of full scale in both ranges. Spreading the steering is not built yet.
+       of full scale in both ranges. Spreading the steering is not built yet,
+       and no cheap way was found on paper. Three pairs with width-ratio
+       offsets of plus and minus n U_T ln 8 (about 75 mV) still give top steps
+       of only 3.2% and 0.6% of the tail current, because a useful outer offset
+       near 200 mV needs a width ratio near 260. Source degeneration by a
+       diode needs one more V_SG, which the R5 headroom at VINT = 0.8 V does
+       not have. These figures are hand calculations, not simulations.
      - tuning_step in ``signoff``: still open, listed in signoff/pending.
    * - S3
      - A trim search run at each row's VINT retrims one die twice and hides the

@@ -182,3 +182,24 @@ def test_interval_charge_grows_with_the_interval():
     short = jitter.interval_charge_sigma(frequency, density, 10e-3)
     long = jitter.interval_charge_sigma(frequency, density, 40e-3)
     assert long / short == pytest.approx(2.0, rel=0.05)
+
+
+# power
+
+def test_power_and_energy_known_answer(tmp_path):
+    time, spike = spike_train(375.0, 270e-6, 6)
+    current = np.full_like(time, -111.1e-9)
+    write_trace(tmp_path / "power.txt",
+                {"time": time, "v(spike)": spike, "v(vdd)": np.full_like(time, 1.8), "i(vsupply)": current})
+    figures = post.figures_power(tmp_path)
+    assert figures["power_nw"] == pytest.approx(200.0, rel=1e-3)
+    assert figures["energy_per_spike_nj"] == pytest.approx(200.0 / 375.0, rel=2e-3)
+
+
+def test_power_with_two_spikes_fails(tmp_path):
+    time, spike = spike_train(375.0, 270e-6, 2)
+    write_trace(tmp_path / "power.txt",
+                {"time": time, "v(spike)": spike, "v(vdd)": np.full_like(time, 1.8),
+                 "i(vsupply)": np.full_like(time, -1e-7)})
+    with pytest.raises(measure.MeasurementError):
+        post.figures_power(tmp_path)

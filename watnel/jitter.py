@@ -1,7 +1,4 @@
-"""Interspike-interval jitter at 40 Hz, estimated from .noise of the membrane current.
-
-A command bench: python3 -m watnel.jitter
-"""
+"""Interspike-interval jitter estimate."""
 
 import os
 import sys

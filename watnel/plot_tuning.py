@@ -1,7 +1,4 @@
-"""Print and plot the tuning curve from a tuning bench run.
-
-    python3 -m watnel.plot_tuning RUN_FOLDER OUTPUT.png
-"""
+"""Tuning curve plot."""
 
 import sys
 from pathlib import Path

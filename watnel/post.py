@@ -1,8 +1,4 @@
-"""Print the figures of a Watnel bench from the traces its deck wrote.
-
-Run from the project root after a deck, with the run folder in SIGNOFF_DIR:
-    python3 -m watnel.post rate
-"""
+"""Figures of the Watnel benches."""
 
 import os
 import sys
@@ -33,10 +29,17 @@ def read_values(path):
     return values
 
 
-def spike_trace(folder, name):
+def read_columns(folder, name, columns):
+    """Read a trace and make sure that it holds the named columns."""
     trace = measure.read_trace(folder / name)
-    if "v(spike)" not in trace or "v(vdd)" not in trace:
-        raise measure.MeasurementError(f"{name}: needs columns v(spike) and v(vdd)")
+    for column in columns:
+        if column not in trace:
+            raise measure.MeasurementError(f"{name}: needs column {column}")
+    return trace
+
+
+def spike_trace(folder, name):
+    trace = read_columns(folder, name, ("v(spike)", "v(vdd)"))
     return trace["time"], trace["v(spike)"], float(trace["v(vdd)"][-1])
 
 
@@ -54,10 +57,7 @@ def figures_silent(folder):
 
 
 def figures_intercept(folder):
-    trace = measure.read_trace(folder / "intercept.txt")
-    for column in ("v(vin)", "v(vint)", "inet"):
-        if column not in trace:
-            raise measure.MeasurementError(f"intercept.txt: needs column {column}")
+    trace = read_columns(folder, "intercept.txt", ("v(vin)", "v(vint)", "inet"))
     crossings = measure.rising_edges(trace["v(vin)"], trace["inet"], 0.0)
     if crossings.size != 1:
         raise measure.MeasurementError(
@@ -85,10 +85,7 @@ def figures_startup(folder):
 
 
 def figures_power(folder):
-    trace = measure.read_trace(folder / "power.txt")
-    for column in ("v(spike)", "v(vdd)", "i(vsupply)"):
-        if column not in trace:
-            raise measure.MeasurementError(f"power.txt: needs column {column}")
+    trace = read_columns(folder, "power.txt", ("v(spike)", "v(vdd)", "i(vsupply)"))
     vdd = float(trace["v(vdd)"][-1])
     edges = measure.rising_edges(trace["time"], trace["v(spike)"], vdd / 2)
     if edges.size < 3:
@@ -120,10 +117,7 @@ def figures_tuning(folder):
 
 
 def figures_schmitt(folder):
-    trace = measure.read_trace(folder / "schmitt.txt")
-    for column in ("v(vmem)", "v(fire)", "v(vdd)"):
-        if column not in trace:
-            raise measure.MeasurementError(f"schmitt.txt: needs column {column}")
+    trace = read_columns(folder, "schmitt.txt", ("v(vmem)", "v(fire)", "v(vdd)"))
     vdd = float(trace["v(vdd)"][-1])
     upper, lower = measure.thresholds(trace["time"], trace["v(vmem)"], trace["v(fire)"], vdd / 2)
     return {"vh_v": upper, "vl_v": lower, "hysteresis_mv": (upper - lower) * 1e3}
