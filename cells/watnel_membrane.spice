@@ -7,15 +7,15 @@ XMPC vmem imem vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 p
 
 * leak
 XMNLD1 ib_leak ib_leak vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ ten units of the leak device: exact 1:10
-XMNLD2 ib_leak ib_leak vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNLD3 ib_leak ib_leak vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNLD4 ib_leak ib_leak vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNLD5 ib_leak ib_leak vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNLD6 ib_leak ib_leak vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNLD7 ib_leak ib_leak vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNLD8 ib_leak ib_leak vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNLD9 ib_leak ib_leak vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNLD10 ib_leak ib_leak vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNLD2 ib_leak ib_leak vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ leak unit
+XMNLD3 ib_leak ib_leak vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ leak unit
+XMNLD4 ib_leak ib_leak vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ leak unit
+XMNLD5 ib_leak ib_leak vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ leak unit
+XMNLD6 ib_leak ib_leak vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ leak unit
+XMNLD7 ib_leak ib_leak vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ leak unit
+XMNLD8 ib_leak ib_leak vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ leak unit
+XMNLD9 ib_leak ib_leak vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ leak unit
+XMNLD10 ib_leak ib_leak vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ leak unit
 XMNLK vmem ib_leak vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ one unit, long L: little DIBL over the ramp
 
 * reset switch
@@ -23,7 +23,7 @@ XMNRS vmem reset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd
 
 * membrane capacitor, four units
 XCM1 vmem vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6                                                $ 1.22 pF each, sized from the measured threshold
-XCM2 vmem vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6
-XCM3 vmem vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6
-XCM4 vmem vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6
+XCM2 vmem vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6                                                $ same unit
+XCM3 vmem vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6                                                $ same unit
+XCM4 vmem vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6                                                $ same unit
 .ends watnel_membrane
