@@ -17,20 +17,20 @@ HOLD_VOLTS = 0.5
 def find_input(env, vint, trim):
     """Bisect the low-range input for 40 Hz, with a bounded number of runs."""
     folder = env["folder"]
-    rate_full, _ = spice.channel_rate(folder, "jitter_full", env, vint, 0.3, False, trim, 0.12, 50e-6)
+    rate_full = spice.channel_rate(folder, "jitter_full", env, vint, 0.3, False, trim, 0.12, 50e-6)
     if rate_full < TARGET_HZ:
         raise measure.MeasurementError(f"low range reaches only {rate_full:.1f} Hz at full scale")
     low, high = 0.0, 0.3
     for step in range(SEARCH_STEPS):
         middle = (low + high) / 2
-        rate, _ = spice.channel_rate(folder, f"jitter_step{step}", env, vint, middle, False, trim, 0.15, 50e-6)
+        rate = spice.channel_rate(folder, f"jitter_step{step}", env, vint, middle, False, trim, 0.15, 50e-6)
         print(f"search step {step}: {middle * 1e3:.1f} mV gives {rate:.2f} Hz", flush=True)
         if rate < TARGET_HZ:
             low = middle
         else:
             high = middle
     offset = (low + high) / 2
-    rate, _ = spice.channel_rate(folder, "jitter_rate", env, vint, offset, False, trim, 0.15, 50e-6)
+    rate = spice.channel_rate(folder, "jitter_rate", env, vint, offset, False, trim, 0.15, 50e-6)
     return offset, rate
 
 

@@ -60,4 +60,4 @@ def channel_rate(folder, name, env, vint, vin_offset, range_high, trim, stop, ma
         f"wrdata {name}.txt v(spike) v(vdd)\n.endc\n")
     run(folder, name, body, env)
     trace = measure.read_trace(folder / f"{name}.txt")
-    return measure.rate_hz(trace["time"], trace["v(spike)"], env["vdd"]), trace
+    return measure.rate_hz(trace["time"], trace["v(spike)"], env["vdd"])
