@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from watnel import measure, spice
+from watnel import measure, post, spice
 
 TARGET_HZ = 40.0
 SEARCH_STEPS = 7
@@ -88,7 +88,7 @@ def main():
         trim = 13
         offset, rate = find_input(env, vint, trim)
         spice.run(env["folder"], "jitter_noise", noise_body(vint, offset, trim), env)
-        net = abs(read_single(env["folder"] / "jitter_op.txt", "inet"))
+        net = abs(post.read_values(env["folder"] / "jitter_op.txt")["inet"])
         noise = measure.read_trace(env["folder"] / "jitter_noise.txt")
         current = noise["onoise_spectrum"] / HOLD_OHMS
         period = 1 / rate
@@ -101,14 +101,6 @@ def main():
     print(f"jitter_net_current_na = {net * 1e9:.6g}")
     print(f"isi_jitter_pct = {sigma / period * 100:.6g}")
     return 0
-
-
-def read_single(path, name):
-    for line in path.read_text().splitlines():
-        key, _, value = line.partition("=")
-        if key.strip().lower() == name:
-            return float(value)
-    raise measure.MeasurementError(f"{path}: no value {name}")
 
 
 if __name__ == "__main__":
