@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/watnel.toml
 
-.PHONY: all test unit signoff tuning schmitt-thresholds shaper-headroom clean
+.PHONY: all test unit signoff tuning schmitt-thresholds shaper-headroom layout layout-png clean
 
 all: test
 
@@ -36,9 +36,23 @@ tuning: $(DEPS)
 schmitt-thresholds: $(DEPS)
 	$(SIM) schmitt --corner typical --at vdd=1.62,1.98 --at temp=0,70
 
-# shaper tail headroom at ss, 0 C, 1.62 V with VINT = 0.8 V
+# shaper headroom at both VINT ends and every corner, low supply
 shaper-headroom: $(DEPS)
-	$(SIM) headroom --corner slow_cold --at vdd=1.62
+	$(SIM) headroom --corner typical --at vdd=1.62 --at vint=0.3,0.8
+	$(SIM) headroom --corner slow_cold --at vdd=1.62 --at vint=0.3,0.8
+	$(SIM) headroom --corner fast_hot --at vdd=1.62 --at vint=0.3,0.8
+
+# draw every block that has a drawing script into build/gds
+layout:
+	@for script in layout/watnel_*.py; do \
+	  $(PYTHON) $$script build/gds || exit 1; \
+	done
+
+# picture of each drawn block for the documents
+layout-png: layout
+	@for gds in build/gds/*.gds; do \
+	  $(PYTHON) layout/picture.py $$gds build/$$(basename $$gds .gds).png || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -1,26 +1,27 @@
 * Watnel channel fixture
 
 * supply and sensor
-* The sensor rests 100 mV below the intercept for the operating point, where the channel
-* is quiet, and steps to its input at 1 us. At an input above the intercept the channel
-* is an oscillator with no stable operating point to start from.
-Vsupply vdd 0 {vdd}
-Vsensor sensor 0 PWL(0 {vint - 0.1} 1u {vint - 0.1} 1.01u {vint + vin_offset})
+* The channel powers up from a 10 us supply ramp with the sensor 100 mV below the
+* intercept, and the sensor steps to its input at input_step. An operating point
+* can leave the one-shot's latch at its metastable point, and only the channel's
+* top-level nets are known here, so the run starts from power-up instead.
+Vsupply vdd 0 PWL(0 0 10u {vdd})
+Vsensor sensor 0 PWL(0 {vint - 0.1} {input_step} {vint - 0.1} {input_step + 10n} {vint + vin_offset})
 Rsensor sensor vin 100k
 Vintercept vint 0 {vint}
 
-* range and trim pins through 1 kohm, 10 ns edges after 1 us
+* range and trim pins through 1 kohm, 10 ns edges once the supply is up
 .param trim_b4 = {floor(trim/16)}
 .param trim_b3 = {floor(trim/8) - 2*floor(trim/16)}
 .param trim_b2 = {floor(trim/4) - 2*floor(trim/8)}
 .param trim_b1 = {floor(trim/2) - 2*floor(trim/4)}
 .param trim_b0 = {trim - 2*floor(trim/2)}
-Vrange range_drive 0 PWL(0 0 1u 0 1.01u {vdd*range})
-Vtrim4 trim4_drive 0 PWL(0 0 1u 0 1.01u {vdd*trim_b4})
-Vtrim3 trim3_drive 0 PWL(0 0 1u 0 1.01u {vdd*trim_b3})
-Vtrim2 trim2_drive 0 PWL(0 0 1u 0 1.01u {vdd*trim_b2})
-Vtrim1 trim1_drive 0 PWL(0 0 1u 0 1.01u {vdd*trim_b1})
-Vtrim0 trim0_drive 0 PWL(0 0 1u 0 1.01u {vdd*trim_b0})
+Vrange range_drive 0 PWL(0 0 20u 0 20.01u {vdd*range})
+Vtrim4 trim4_drive 0 PWL(0 0 20u 0 20.01u {vdd*trim_b4})
+Vtrim3 trim3_drive 0 PWL(0 0 20u 0 20.01u {vdd*trim_b3})
+Vtrim2 trim2_drive 0 PWL(0 0 20u 0 20.01u {vdd*trim_b2})
+Vtrim1 trim1_drive 0 PWL(0 0 20u 0 20.01u {vdd*trim_b1})
+Vtrim0 trim0_drive 0 PWL(0 0 20u 0 20.01u {vdd*trim_b0})
 Rrange range_drive range 1k
 Rtrim4 trim4_drive trim4 1k
 Rtrim3 trim3_drive trim3 1k
@@ -30,10 +31,6 @@ Rtrim0 trim0_drive trim0 1k
 
 * channel
 Xdut vdd 0 vin vint range trim4 trim3 trim2 trim1 trim0 spike watnel
-
-* Start the operating point from the cleared one-shot latch, the state that the channel
-* powers up in. Without the hint the solver can settle on the latch's metastable point.
-.nodeset v(xdut.xoneshot.set)=0 v(xdut.xoneshot.set_b)={vdd}
 
 * spike load: an inverter sized as sky130_fd_sc_hd__inv_1 plus 5 fF, on its own supply
 Vload vload 0 {vdd}

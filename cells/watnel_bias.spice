@@ -78,8 +78,18 @@ XSW2 leg2 trim2 ncascode vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.
 XSW1 leg1 trim1 ncascode vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vt and wide: source sits near 1 V
 XSW0 leg0 trim0 ncascode vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vt and wide: source sits near 1 V
 
-* master diode, ten units under a cascode
-XMC ncascode ncascode nmirror vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ W scales with current, so every cascode sits alike
+* master diode, ten units under ten cascode units
+* Every cascode in the block is the same W=2 L=4 unit carrying one output unit's current, so all sit alike.
+XMC0 ncascode ncascode nmirror vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each diode unit
+XMC1 ncascode ncascode nmirror vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each diode unit
+XMC2 ncascode ncascode nmirror vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each diode unit
+XMC3 ncascode ncascode nmirror vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each diode unit
+XMC4 ncascode ncascode nmirror vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each diode unit
+XMC5 ncascode ncascode nmirror vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each diode unit
+XMC6 ncascode ncascode nmirror vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each diode unit
+XMC7 ncascode ncascode nmirror vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each diode unit
+XMC8 ncascode ncascode nmirror vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each diode unit
+XMC9 ncascode ncascode nmirror vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each diode unit
 XM0 nmirror nmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit
 XM1 nmirror nmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit
 XM2 nmirror nmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit
@@ -91,8 +101,8 @@ XM7 nmirror nmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4
 XM8 nmirror nmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit
 XM9 nmirror nmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit
 
-* tail sink, one unit fixed and nine switched by range
-XTC ib_tail ncascode tailmid vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a tenth of XMC for a tenth of the current
+* tail sink, ten units in both ranges
+XTC ib_tail ncascode tailmid vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit for the fixed output unit
 XT0 tailmid nmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit
 XT1 tailnine nmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit
 XT2 tailnine nmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit
@@ -103,15 +113,31 @@ XT6 tailnine nmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=
 XT7 tailnine nmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit
 XT8 tailnine nmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit
 XT9 tailnine nmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit
-XTSW tailswitch range tailnine vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long: leaks little when off
-XTC9 ib_tail ncascode tailswitch vss sky130_fd_pr__nfet_01v8 w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ nine tenths of XMC
+XTC1 ib_tail ncascode tailnine vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
+XTC2 ib_tail ncascode tailnine vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
+XTC3 ib_tail ncascode tailnine vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
+XTC4 ib_tail ncascode tailnine vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
+XTC5 ib_tail ncascode tailnine vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
+XTC6 ib_tail ncascode tailnine vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
+XTC7 ib_tail ncascode tailnine vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
+XTC8 ib_tail ncascode tailnine vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
+XTC9 ib_tail ncascode tailnine vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
 
 * NMOS to PMOS turn, one unit
-XCC pcascode ncascode turnmid vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a tenth of XMC
+XCC pcascode ncascode turnmid vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
 XC0 turnmid nmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit, 2 nA
 
-* PMOS diode, ten units under a cascode
-XDC pcascode pcascode pmirror vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ W scales with current, so every cascode sits alike
+* PMOS diode, ten units under ten cascode units
+XDC0 pcascode pcascode pmirror vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each diode unit
+XDC1 pcascode pcascode pmirror vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each diode unit
+XDC2 pcascode pcascode pmirror vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each diode unit
+XDC3 pcascode pcascode pmirror vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each diode unit
+XDC4 pcascode pcascode pmirror vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each diode unit
+XDC5 pcascode pcascode pmirror vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each diode unit
+XDC6 pcascode pcascode pmirror vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each diode unit
+XDC7 pcascode pcascode pmirror vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each diode unit
+XDC8 pcascode pcascode pmirror vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each diode unit
+XDC9 pcascode pcascode pmirror vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each diode unit
 XD0 pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit
 XD1 pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit
 XD2 pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit
@@ -124,9 +150,17 @@ XD8 pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29
 XD9 pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit
 
 * leak source, one unit fixed and nine switched by range
-XLC0 ib_leak pcascode leakmid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a tenth of XDC
+XLC0 ib_leak pcascode leakmid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit for the fixed output unit
 XL0 leakmid pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit, 0.2 nA; narrow and long so V_SG stays above 100 mV when fast and hot
-XLC9 leakhigh pcascode leaknine vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ nine tenths of XDC
+XLC1 leakhigh pcascode leaknine vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
+XLC2 leakhigh pcascode leaknine vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
+XLC3 leakhigh pcascode leaknine vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
+XLC4 leakhigh pcascode leaknine vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
+XLC5 leakhigh pcascode leaknine vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
+XLC6 leakhigh pcascode leaknine vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
+XLC7 leakhigh pcascode leaknine vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
+XLC8 leakhigh pcascode leaknine vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
+XLC9 leakhigh pcascode leaknine vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
 XL1 leaknine pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit
 XL2 leaknine pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit
 XL3 leaknine pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit
@@ -139,7 +173,16 @@ XL9 leaknine pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.2
 XLSW leakhigh range ib_leak vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long: leaks little when off
 
 * Schmitt source, ten units
-XSC ib_schmitt pcascode schmittmid vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ matches XDC
+XSC0 ib_schmitt pcascode schmittmid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
+XSC1 ib_schmitt pcascode schmittmid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
+XSC2 ib_schmitt pcascode schmittmid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
+XSC3 ib_schmitt pcascode schmittmid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
+XSC4 ib_schmitt pcascode schmittmid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
+XSC5 ib_schmitt pcascode schmittmid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
+XSC6 ib_schmitt pcascode schmittmid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
+XSC7 ib_schmitt pcascode schmittmid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
+XSC8 ib_schmitt pcascode schmittmid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
+XSC9 ib_schmitt pcascode schmittmid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
 XS0 schmittmid pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit
 XS1 schmittmid pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit
 XS2 schmittmid pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit
@@ -152,7 +195,11 @@ XS8 schmittmid pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0
 XS9 schmittmid pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit
 
 * one-shot source, five units
-XOC ib_oneshot pcascode oneshotmid vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.90 as=2.90 pd=20.58 ps=20.58 $ half of XDC
+XOC0 ib_oneshot pcascode oneshotmid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
+XOC1 ib_oneshot pcascode oneshotmid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
+XOC2 ib_oneshot pcascode oneshotmid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
+XOC3 ib_oneshot pcascode oneshotmid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
+XOC4 ib_oneshot pcascode oneshotmid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
 XO0 oneshotmid pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit
 XO1 oneshotmid pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit
 XO2 oneshotmid pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output unit

@@ -19,18 +19,20 @@ XMH sense ib_schmitt hyst vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.14
 XMS hyst gain vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ small switch, on early in the gain swing
 
 * turn sense into a rail-to-rail gain node
-XMG gain sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ standard V_th: lvt leaks past the 2 nA sink at ff, 70 C
+XMGS gsupply pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ starve as in the inverters: off until the bias is up
+XMG gain sense gsupply vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ standard V_th: lvt leaks past the 2 nA sink at ff, 70 C
 XMGN gain ib_schmitt vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 2 nA sink
 
-* buffer gain through two starved inverters
-XMA1 inv1p pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 16x the reference: quick firebar
-XMA2 firebar gain inv1p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ standard V_th: no leakage when off
+* buffer gain through two half-starved inverters
+* Each inverter is starved on one side only, which still limits its crowbar current. With
+* no bias yet, firebar floats high and fire is pulled low, so the channel cannot fire
+* while the reference starts.
+XMA2 firebar gain vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ standard V_th: no leakage when off
 XMA3 firebar gain inv1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum gate load
 XMA4 inv1n ib_schmitt vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 4x XMN0: quick firebar
 
 XMB1 inv2p pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 20x the reference: fast fire edge
 XMB2 fire firebar inv2p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ standard V_th: lvt leaks 2 nA at 70 C
-XMB3 fire firebar inv2n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
-XMB4 inv2n ib_schmitt vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 5x XMN0: fast fire edge
+XMB3 fire firebar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
 
 .ends watnel_schmitt

@@ -1,31 +1,105 @@
 * Watnel intercept shaper
-.subckt watnel_shaper vdd vss vin vint ib_tail imem
+.subckt watnel_shaper vdd vss vin vint ib_tail range imem
 
 * tail source
-XMPD ib_tail ib_tail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 1:1 with the tail, long L for output resistance
-XMPT tail ib_tail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ copy of the diode
+XMPD1 ib_tail ib_tail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ diode of two units, long L for output resistance
+XMPD2 ib_tail ib_tail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ second diode unit
+XMPT tail ib_tail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ one unit: 10 nA in both ranges
 
-* input pair, n-well tied to the tail
-XMPI din vin tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ wide: V_SG under 0.7 V at ss, 0 C
-XMPR dref vint tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ matched to the input side
+* gate bias that follows VINT
+* The pair's gates sit one V_GS below VINT, so its source, and the well-to-source bias of
+* each device, move with VINT and the steering is alike at both ends of the intercept range.
+XMPF fdiode ib_tail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ narrow, long: about 2.5 nA
+XMFD fdiode fdiode vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ sink reference
+XMFS vgate fdiode vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ a tenth of XMFD: 0.25 nA keeps the follower's drop small
+XMF vdd vint vgate vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58      $ wide lvt follower: drop of 0.15 to 0.2 V
+
+* input pair, well inputs
+* Each half sits in its own n-well on its input, in the order A B B A with dummies at the
+* ends. The gates only bias the devices.
+XMPI1 din vgate tail vin sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ half of the VIN side: 256 um2 per side for a 10 mV intercept budget
+XMPR1 dref vgate tail vint sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ half of the VINT side
+XMPR2 dref vgate tail vint sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ half of the VINT side
+XMPI2 din vgate tail vin sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ half of the VIN side
 
 * rectifying load
 * The VIN-side current is copied onto the VINT-side drain, and only the excess reaches the
-* diode at dref. Below the intercept dref falls until the copy leaves saturation, so no
-* current is passed on.
-XMNI din din vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ long L: low V_GS spread
-XMNC dref din vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ 1:1 copy, drain near the diode's voltage
+* bank at dref. Below the intercept dref falls until the copy leaves saturation.
+XMNI din din vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58          $ lvt: low drain voltage at VINT = 0.3 V; 160 um2 for matching
+XMNC dref din vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58          $ 1:1 copy
 
-* excess current and the 1:10 output to the membrane
-XMNX1 dref dref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ ten units of the output device: exact 1:10
-XMNX2 dref dref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ output unit
-XMNX3 dref dref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ output unit
-XMNX4 dref dref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ output unit
-XMNX5 dref dref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ output unit
-XMNX6 dref dref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ output unit
-XMNX7 dref dref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ output unit
-XMNX8 dref dref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ output unit
-XMNX9 dref dref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ output unit
-XMNX10 dref dref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ output unit
-XMNO imem dref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ one unit: 2 nA at full tail
+* excess current bank, forty units
+XMNX1 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ standard Vt: the outputs' off leakage stays low when hot
+XMNX2 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit
+XMNX3 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit
+XMNX4 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit
+XMNX5 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit
+XMNX6 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit
+XMNX7 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit
+XMNX8 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit
+XMNX9 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit
+XMNX10 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit
+XMNX11 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit
+XMNX12 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit
+XMNX13 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit
+XMNX14 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit
+XMNX15 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit
+XMNX16 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit
+XMNX17 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit
+XMNX18 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit
+XMNX19 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit
+XMNX20 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit
+XMNX21 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit
+XMNX22 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit
+XMNX23 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit
+XMNX24 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit
+XMNX25 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit
+XMNX26 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit
+XMNX27 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit
+XMNX28 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit
+XMNX29 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit
+XMNX30 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit
+XMNX31 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit
+XMNX32 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit
+XMNX33 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit
+XMNX34 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit
+XMNX35 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit
+XMNX36 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit
+XMNX37 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit
+XMNX38 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit
+XMNX39 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit
+XMNX40 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit
+
+* output cascode bias, two V_GS
+XMPK cbias ib_tail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ about 2.5 nA
+XMKA cbias cbias cmid vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ bank unit as a diode
+XMKB cmid cmid vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ second diode: the outputs sit near the bank's drain voltage
+
+* high-range output, ten units under a cascode
+* Both outputs are whole bank units, so the ranges differ by exactly ten. The cascodes hold
+* the outputs' drains near dref, so the division does not move with the supply. Each
+* cascode's gate is switched between cbias and ground by range.
+XMNH1 outh dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ a quarter of the excess in all, 1.9 nA at full scale
+XMNH2 outh dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ output unit
+XMNH3 outh dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ output unit
+XMNH4 outh dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ output unit
+XMNH5 outh dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ output unit
+XMNH6 outh dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ output unit
+XMNH7 outh dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ output unit
+XMNH8 outh dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ output unit
+XMNH9 outh dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ output unit
+XMNH10 outh dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ output unit
+XMCH imem gate_high outh vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ cascode and switch, as small as XMCL: little leakage when off
+
+* low-range output, one unit under a cascode
+XMNL outl dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ a fortieth of the excess
+XMCL imem gate_low outl vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ cascode and switch
+
+* cascode gate drivers
+XMRP range_n range vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ L=0.5: low idle leakage
+XMRN range_n range vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ L=0.5: low idle leakage
+XMHP gate_high range_n cbias vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ lvt: on with its source at cbias
+XMHN gate_high range_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ holds the cascode off
+XMLP gate_low range cbias vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ lvt: on with its source at cbias
+XMLN gate_low range vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ holds the cascode off
 .ends watnel_shaper

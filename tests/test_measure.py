@@ -164,3 +164,136 @@ def test_read_trace_garbled_line_fails():
 def test_read_trace_short_row_fails():
     with pytest.raises(measure.MeasurementError):
         measure.read_trace(CASES / "short_row_trace.txt")
+
+
+# rate after an input step
+
+def test_rate_skips_spikes_before_the_start():
+    time, spike = spike_train(375.0, 270e-6, 6, first=4e-3)
+    # a power-up spike before the input step
+    spike = spike + 1.8 * ((time > 0.3e-3) & (time < 0.6e-3))
+    assert measure.rate_hz(time, spike, 1.8, start=3e-3) == pytest.approx(375.0, rel=1e-3)
+
+
+def test_rate_from_two_spikes_uses_their_interval():
+    time, spike = spike_train(30.0, 270e-6, 2, first=10e-3, step=5e-6)
+    assert measure.rate_hz(time, spike, 1.8, start=3e-3) == pytest.approx(30.0, rel=1e-3)
+
+
+def test_rate_from_one_spike_is_a_bound_and_never_zero():
+    time = np.arange(0, 100e-3, 5e-6)
+    spike = 1.8 * ((time > 30e-3) & (time < 30.27e-3))
+    # quiet for 70 ms after the spike, which is longer than the 27 ms charge before it
+    assert measure.rate_hz(time, spike, 1.8, start=3e-3) == pytest.approx(1 / 70e-3, rel=1e-3)
+    spike = 1.8 * ((time > 80e-3) & (time < 80.27e-3))
+    assert measure.rate_hz(time, spike, 1.8, start=3e-3) == pytest.approx(1 / 77e-3, rel=1e-3)
+
+
+def test_rate_is_zero_only_without_spikes_after_the_start():
+    time = np.arange(0, 50e-3, 5e-6)
+    spike = 1.8 * ((time > 1e-3) & (time < 1.27e-3))
+    assert measure.rate_hz(time, spike, 1.8, start=3e-3) == 0.0
+
+
+# spike width
+
+def test_spike_width_known_answer():
+    time, spike = spike_train(375.0, 270e-6, 5)
+    # 1 us edges: VDD/2 is crossed half an edge after each corner
+    assert measure.spike_width(time, spike, 1.8) == pytest.approx(270e-6, rel=1e-2)
+
+
+def test_spike_width_ignores_a_pulse_cut_by_the_run_end():
+    time, spike = spike_train(375.0, 270e-6, 3)
+    time, spike = time[time < 1e-3 + 2 / 375.0 + 100e-6], spike[time < 1e-3 + 2 / 375.0 + 100e-6]
+    assert measure.spike_width(time, spike, 1.8) == pytest.approx(270e-6, rel=1e-2)
+
+
+def test_spike_width_without_a_whole_spike_fails():
+    time = np.linspace(0, 10e-3, 1001)
+    with pytest.raises(measure.MeasurementError):
+        measure.spike_width(time, np.zeros_like(time), 1.8)
+
+
+def test_spike_count_window():
+    time, spike = spike_train(100.0, 270e-6, 5)
+    assert measure.spike_count(time, spike, 1.8, start=5e-3, stop=35e-3) == 3
+
+
+# mid-ramp current of each period
+
+def test_period_currents_known_answer_in_both_orders():
+    time = np.linspace(0, 40e-3, 40001)
+    edges = np.array([0.0, 10e-3, 20e-3, 30e-3, 40e-3])
+    current = np.full_like(time, -110e-9)
+    # a spike at each edge draws 5 uA for 0.3 ms, outside the 25 to 75% window
+    for edge in edges:
+        current[(time >= edge) & (time < edge + 0.3e-3)] = -5e-6
+    for raised in (1, 2):
+        shifted = current.copy()
+        shifted[(time > edges[raised] + 2e-3) & (time < edges[raised + 1] - 2e-3)] = -2.5e-6
+        means = measure.period_currents(time, shifted, edges)
+        expected = np.full(4, 110e-9)
+        expected[raised] = 2.5e-6
+        assert means == pytest.approx(expected, rel=1e-3)
+
+
+def test_period_currents_needs_two_edges():
+    time = np.linspace(0, 1e-2, 11)
+    with pytest.raises(measure.MeasurementError):
+        measure.period_currents(time, np.ones_like(time), [5e-3])
+
+
+def test_period_currents_outside_the_trace_fails():
+    time = np.linspace(0, 1e-2, 11)
+    with pytest.raises(measure.MeasurementError):
+        measure.period_currents(time, np.ones_like(time), [5e-3, 3e-2])
+
+
+# change between the VINT ends
+
+def test_vint_change_in_both_orders():
+    low, high, worst = measure.vint_change_pct(2.06e-9, 2.0e-9, 1.96e-9)
+    assert (low, high, worst) == pytest.approx((3.0, -2.0, 3.0))
+    low, high, worst = measure.vint_change_pct(1.9e-9, 2.0e-9, 2.02e-9)
+    assert (low, high, worst) == pytest.approx((-5.0, 1.0, 5.0))
+
+
+@pytest.mark.parametrize("currents", [(1e-9, 0.0, 1e-9), (1e-9, float("nan"), 1e-9), (float("inf"), 1e-9, 1e-9)])
+def test_vint_change_garbled_fails(currents):
+    with pytest.raises(measure.MeasurementError):
+        measure.vint_change_pct(*currents)
+
+
+# run lengths
+
+def test_predicted_charge_scales_with_the_current():
+    # 2.67 ms interval and 0.27 ms spike: 2.4 ms charge at full scale, six times at a sixth
+    assert measure.predicted_charge(2.67e-3, 0.27e-3, 1 / 6) == pytest.approx(14.4e-3)
+    assert measure.predicted_charge(2.67e-3, 0.27e-3, 0.0) == float("inf")
+
+
+@pytest.mark.parametrize("interval, width, ratio", [
+    (0.2e-3, 0.27e-3, 0.5), (float("nan"), 0.27e-3, 0.5), (2.67e-3, 0.27e-3, float("nan"))])
+def test_predicted_charge_garbled_fails(interval, width, ratio):
+    with pytest.raises(measure.MeasurementError):
+        measure.predicted_charge(interval, width, ratio)
+
+
+def test_run_length_holds_the_first_charge_and_two_intervals():
+    assert measure.run_length(14.4e-3, 0.27e-3, 1.5, 1.0) == pytest.approx(1.5 * (3 * 14.4e-3 + 2 * 0.27e-3))
+    assert measure.run_length(float("inf"), 0.27e-3, 1.5, 1.0) == 1.0
+    with pytest.raises(measure.MeasurementError):
+        measure.run_length(float("nan"), 0.27e-3, 1.5, 1.0)
+
+
+def test_longer_run_from_the_first_spike():
+    # a first spike 40 ms after the step asks for three charges and two widths, with margin
+    assert measure.longer_run([1e-3, 43e-3], 3e-3, 0.27e-3, 30e-3, 1.5, 1.0) == pytest.approx(
+        1.5 * (3 * 40e-3 + 2 * 0.27e-3))
+    # never shorter than twice the last run, never beyond the cap
+    assert measure.longer_run([4e-3], 3e-3, 0.27e-3, 30e-3, 1.5, 1.0) == pytest.approx(60e-3)
+    assert measure.longer_run([900e-3], 3e-3, 0.27e-3, 0.9, 1.5, 1.0) == 1.0
+    assert measure.longer_run([], 3e-3, 0.27e-3, 30e-3, 1.5, 1.0) == 1.0
+    with pytest.raises(measure.MeasurementError):
+        measure.longer_run([5e-3, 8e-3, 11e-3], 3e-3, 0.27e-3, 30e-3, 1.5, 1.0)

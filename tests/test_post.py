@@ -2,83 +2,17 @@ import numpy as np
 import pytest
 
 from watnel import jitter, measure, post
-from test_measure import spike_train, write_trace
-
-
-def write_spikes(path, rate, count, vdd=1.8, step=2e-6):
-    if rate > 0:
-        time, spike = spike_train(rate, 270e-6, count, vdd=vdd, step=step)
-    else:
-        time = np.linspace(0, 0.02, 200)
-        spike = np.zeros_like(time)
-    write_trace(path, {"time": time, "v(spike)": spike, "v(vdd)": np.full_like(time, vdd)})
-
-
-# rate
-
-def test_rate_figures_and_ratio(tmp_path):
-    write_spikes(tmp_path / "rate_high.txt", 375.0, 6)
-    write_spikes(tmp_path / "rate_low.txt", 41.0, 5, step=10e-6)
-    figures = post.figures_rate(tmp_path)
-    assert figures["rate_high_hz"] == pytest.approx(375.0, rel=2e-3)
-    assert figures["rate_low_hz"] == pytest.approx(41.0, rel=2e-3)
-    assert figures["range_ratio"] == pytest.approx(375.0 / 41.0, rel=4e-3)
-
-
-def test_dead_low_range_gives_a_failing_ratio(tmp_path):
-    write_spikes(tmp_path / "rate_high.txt", 375.0, 6)
-    write_spikes(tmp_path / "rate_low.txt", 0, 0)
-    assert post.figures_rate(tmp_path)["range_ratio"] == 0.0
+from test_measure import write_trace
 
 
 def test_missing_trace_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["rate"]) == 1
+    assert post.main(["schmitt"]) == 1
     assert "cannot read" in capsys.readouterr().err
 
 
 def test_unknown_bench_fails():
     assert post.main(["nobench"]) == 2
-
-
-# silent
-
-def test_silent_counts_both_ranges(tmp_path):
-    write_spikes(tmp_path / "silent_high.txt", 0, 0)
-    write_spikes(tmp_path / "silent_low.txt", 41.0, 2, step=10e-6)
-    assert post.figures_silent(tmp_path)["spikes"] == 2
-
-
-# tuning
-
-def write_tuning(folder, high, low):
-    for band, rates in (("high", high), ("low", low)):
-        for input_mv, rate in zip(post.TUNING_INPUTS_MV, rates):
-            step = 2e-6 if band == "high" else 10e-6
-            write_spikes(folder / f"tuning_{band}_{input_mv}.txt", rate, 6 if rate else 0, step=step)
-
-
-def test_tuning_rising_in_both_ranges(tmp_path):
-    write_tuning(tmp_path, [0, 100, 200, 280, 340, 375], [0, 12, 22, 30, 37, 41])
-    figures = post.figures_tuning(tmp_path)
-    assert figures["rising"] == 1
-    assert figures["min_step_pct"] == pytest.approx(min(35 / 375, 4 / 41) * 100, rel=2e-2)
-
-
-@pytest.mark.parametrize("bad", ["high", "low"])
-def test_tuning_worst_range_decides(tmp_path, bad):
-    good_high = [0, 100, 200, 280, 340, 375]
-    good_low = [0, 12, 22, 30, 37, 41]
-    falling_high = [0, 100, 300, 250, 340, 375]
-    falling_low = [0, 12, 33, 26, 37, 41]
-    if bad == "high":
-        write_tuning(tmp_path, falling_high, good_low)
-    else:
-        write_tuning(tmp_path, good_high, falling_low)
-    figures = post.figures_tuning(tmp_path)
-    assert figures["rising"] == 0
-    assert figures[f"rising_{bad}"] == 0
-    assert figures["min_step_pct"] < 0
 
 
 # startup
@@ -182,24 +116,3 @@ def test_interval_charge_grows_with_the_interval():
     short = jitter.interval_charge_sigma(frequency, density, 10e-3)
     long = jitter.interval_charge_sigma(frequency, density, 40e-3)
     assert long / short == pytest.approx(2.0, rel=0.05)
-
-
-# power
-
-def test_power_and_energy_known_answer(tmp_path):
-    time, spike = spike_train(375.0, 270e-6, 6)
-    current = np.full_like(time, -111.1e-9)
-    write_trace(tmp_path / "power.txt",
-                {"time": time, "v(spike)": spike, "v(vdd)": np.full_like(time, 1.8), "i(vsupply)": current})
-    figures = post.figures_power(tmp_path)
-    assert figures["power_nw"] == pytest.approx(200.0, rel=1e-3)
-    assert figures["energy_per_spike_nj"] == pytest.approx(200.0 / 375.0, rel=2e-3)
-
-
-def test_power_with_two_spikes_fails(tmp_path):
-    time, spike = spike_train(375.0, 270e-6, 2)
-    write_trace(tmp_path / "power.txt",
-                {"time": time, "v(spike)": spike, "v(vdd)": np.full_like(time, 1.8),
-                 "i(vsupply)": np.full_like(time, -1e-7)})
-    with pytest.raises(measure.MeasurementError):
-        post.figures_power(tmp_path)

@@ -1,41 +1,52 @@
 """Interspike-interval jitter estimate."""
 
-import os
 import sys
 
 import numpy as np
 
-from watnel import measure, post, spice
+from watnel import channel, measure, post, spice, trim
 
 TARGET_HZ = 40.0
 SEARCH_STEPS = 7
+CURRENT_GRID_MV = tuple(range(0, 301, 10))
 LOW_FREQUENCY_HZ = 0.01
 HOLD_OHMS = 1e6
 HOLD_VOLTS = 0.5
 
 
-def find_input(env, vint, trim):
-    """Bisect the low-range input for 40 Hz, with a bounded number of runs."""
-    folder = env["folder"]
-    rate_full = spice.channel_rate(folder, "jitter_full", env, vint, 0.3, False, trim, 0.12, 50e-6)
+def find_input(env, vint, code):
+    """Bisect the low-range input for 40 Hz, with a bounded number of runs.
+
+    Each run is sized from the charge time predicted by the net membrane
+    current at its input, interpolated on a grid of operating points.
+    """
+    _, rate_full, width = channel.full_scale(env, code, vint, False)
     if rate_full < TARGET_HZ:
         raise measure.MeasurementError(f"low range reaches only {rate_full:.1f} Hz at full scale")
-    low, high = 0.0, 0.3
+    points = [(vint, input_mv / 1000, False) for input_mv in CURRENT_GRID_MV]
+    currents = channel.net_currents(env, "jitter_current", code, points)
+    grid = np.array(CURRENT_GRID_MV) / 1000
+
+    def rate(name, offset):
+        current = float(np.interp(offset, grid, currents))
+        charge = channel.charge_times(1 / rate_full, width, [current], currents[-1])[0]
+        return channel.sized_run(env, name, vint, offset, False, code, charge, width).rate()
+
+    low, high = 0.0, channel.FULL_SCALE
     for step in range(SEARCH_STEPS):
         middle = (low + high) / 2
-        rate = spice.channel_rate(folder, f"jitter_step{step}", env, vint, middle, False, trim, 0.15, 50e-6)
-        print(f"search step {step}: {middle * 1e3:.1f} mV gives {rate:.2f} Hz", flush=True)
-        if rate < TARGET_HZ:
+        value = rate(f"jitter_step{step}", middle)
+        print(f"jitter: step {step}, {middle * 1e3:.1f} mV gives {value:.2f} Hz", flush=True)
+        if value < TARGET_HZ:
             low = middle
         else:
             high = middle
     offset = (low + high) / 2
-    rate = spice.channel_rate(folder, "jitter_rate", env, vint, offset, False, trim, 0.15, 50e-6)
-    return offset, rate
+    return offset, rate("jitter_rate", offset)
 
 
-def noise_body(vint, offset, trim):
-    bits = [(trim >> bit) & 1 for bit in range(5)]
+def noise_body(vint, offset, code):
+    bits = [(code >> bit) & 1 for bit in range(5)]
     trims = "\n".join(f"Vtrim{bit} trim{bit} 0 {{vdd*{bits[bit]}}}" for bit in range(5))
     return f"""
 Vsupply vdd 0 {{vdd}}
@@ -45,7 +56,7 @@ Rsensor sensor vin 100k
 Vrange range 0 0
 {trims}
 Xbias vdd 0 range trim4 trim3 trim2 trim1 trim0 ib_tail ib_leak ib_schmitt ib_oneshot watnel_bias
-Xshaper vdd 0 vin vint ib_tail imem watnel_shaper
+Xshaper vdd 0 vin vint ib_tail range imem watnel_shaper
 Xmembrane vdd 0 imem ib_leak reset vmem watnel_membrane
 Vreset reset 0 0
 XMSCHMITT ib_schmitt ib_schmitt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -84,16 +95,18 @@ def interval_charge_sigma(frequency, current_density, interval):
 def main():
     try:
         env = spice.environment()
-        vint = float(os.environ.get("SIGNOFF_VINT", "0.55"))
-        trim = 13
-        offset, rate = find_input(env, vint, trim)
-        spice.run(env["folder"], "jitter_noise", noise_body(vint, offset, trim), env)
+        vint = env["vint"]
+        code, _ = channel.search_code(env)
+        print(f"trim_code = {code}", flush=True)
+        offset, rate = find_input(env, vint, code)
+        log = spice.run(env["folder"], "jitter_noise", noise_body(vint, offset, code), env)
+        spice.check_conditions(log, "jitter_noise", env["temp"])
         net = abs(post.read_values(env["folder"] / "jitter_op.txt")["inet"])
         noise = measure.read_trace(env["folder"] / "jitter_noise.txt")
         current = noise["onoise_spectrum"] / HOLD_OHMS
         period = 1 / rate
         sigma = interval_charge_sigma(noise["frequency"], current, period) / net
-    except (measure.MeasurementError, spice.SimulationError, KeyError) as error:
+    except (measure.MeasurementError, spice.SimulationError, trim.TrimError, KeyError) as error:
         print(f"jitter: {error}", file=sys.stderr)
         return 1
     print(f"jitter_input_mv = {offset * 1e3:.4g}")

@@ -63,38 +63,141 @@ def thresholds(time, driven, output, level):
     return float(np.interp(up[0], time, driven)), float(np.interp(first_down[0], time, driven))
 
 
-def rate_hz(time, spike, vdd):
+def rate_hz(time, spike, vdd, start=None):
     """Spike rate from the intervals after the first spike, 0 with no spike.
 
-    The first interval starts from the operating point, not from a reset, so it
-    is used only when the run holds no more than two spikes.
+    Spikes before start (power-up) are not counted. The first spike comes from
+    rest, where the one-shot may begin its cycle from another state than after a
+    spike, so the interval after it is used only when the run holds exactly two
+    spikes. A single spike gives an upper bound: the interval is longer than both
+    the charge before it and the quiet time after it.
     """
+    start = float(time[0]) if start is None else start
     edges = rising_edges(time, spike, vdd / 2)
+    edges = edges[edges > start]
     if edges.size == 0:
         return 0.0
     if edges.size == 1:
-        return 0.0
+        return 1.0 / max(edges[0] - start, float(time[-1]) - edges[0])
     if edges.size == 2:
         return 1.0 / (edges[1] - edges[0])
     return (edges.size - 2) / (edges[-1] - edges[1])
 
 
-def spike_count(time, spike, vdd):
-    """Number of spikes (rising edges through VDD/2)."""
-    return int(rising_edges(time, spike, vdd / 2).size)
+def spike_width(time, spike, vdd, start=None):
+    """Median time that the spike output spends above VDD/2, over whole pulses after start."""
+    start = float(time[0]) if start is None else start
+    up = rising_edges(time, spike, vdd / 2)
+    down = crossings(time, spike, vdd / 2, rising=False)
+    widths = []
+    for edge in up[up > start]:
+        after = down[down > edge]
+        if after.size:
+            widths.append(after[0] - edge)
+    if not widths:
+        raise MeasurementError("no whole spike to measure its width")
+    return float(np.median(widths))
+
+
+def spike_count(time, spike, vdd, start=None, stop=None):
+    """Number of spikes (rising edges through VDD/2), between start and stop when given."""
+    edges = rising_edges(time, spike, vdd / 2)
+    if start is not None:
+        edges = edges[edges > start]
+    if stop is not None:
+        edges = edges[edges <= stop]
+    return int(edges.size)
+
+
+def mean_current(time, current, start, stop):
+    """Mean of a current over [start, stop], interpolated at both ends."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if not stop > start or start < time[0] or stop > time[-1]:
+        raise MeasurementError("current window lies outside the trace")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, current)
+    return float(np.trapezoid(values, grid) / (stop - start))
 
 
 def average_power_nw(time, current, vdd, start, stop):
     """Mean supply power in nW over [start, stop], from the supply current in A."""
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if not stop > start or start < time[0] or stop > time[-1]:
-        raise MeasurementError("power window lies outside the trace")
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    values = np.interp(grid, time, current)
-    charge = np.trapezoid(values, grid)
-    return abs(charge) / (stop - start) * vdd * 1e9
+    return abs(mean_current(time, current, start, stop)) * vdd * 1e9
+
+
+def period_currents(time, current, edges, first=0.25, last=0.75):
+    """Mean supply current magnitude of each period between edges, from first to last of it.
+
+    The default window is the middle of the ramp, away from the spike and the
+    reset, where a latch left between its states shows as a raised current.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise MeasurementError("a period needs two edges")
+    if not 0 <= first < last <= 1:
+        raise MeasurementError("the window must lie inside the period")
+    means = []
+    for begin, end in zip(edges, edges[1:]):
+        span = end - begin
+        if not span > 0:
+            raise MeasurementError("edges do not increase")
+        means.append(abs(mean_current(time, current, begin + first * span, begin + last * span)))
+    return np.array(means)
+
+
+def vint_change_pct(low, middle, high):
+    """Change of a current at the low and high VINT ends against the middle, in percent.
+
+    Returns the signed changes at both ends and the larger magnitude of the two.
+    """
+    values = [float(low), float(middle), float(high)]
+    if not all(math.isfinite(value) for value in values) or not values[1] > 0:
+        raise MeasurementError("the currents must be finite, with a positive middle one")
+    low_pct = (values[0] / values[1] - 1) * 100
+    high_pct = (values[2] / values[1] - 1) * 100
+    return low_pct, high_pct, max(abs(low_pct), abs(high_pct))
+
+
+def predicted_charge(interval, width, ratio):
+    """Charge time at an input whose net membrane current is ratio times full scale.
+
+    interval and width are the full-scale interval and spike width. With no net
+    current the charge never ends, which gives infinity.
+    """
+    values = [float(interval), float(width), float(ratio)]
+    if not all(math.isfinite(value) for value in values):
+        raise MeasurementError("interval, width and current ratio must be finite")
+    charge = values[0] - values[1]
+    if not charge > 0 or not values[1] > 0:
+        raise MeasurementError("the full-scale interval must be longer than the spike width")
+    if values[2] <= 0:
+        return math.inf
+    return charge / values[2]
+
+
+def run_length(charge, width, margin, cap):
+    """Run after the input step that holds the first charge and two intervals, with margin."""
+    if not margin >= 1 or not cap > 0:
+        raise MeasurementError("margin must be 1 or more and the cap positive")
+    if not charge > 0:
+        raise MeasurementError("the charge time must be positive")
+    return min(margin * (3 * charge + 2 * width), cap)
+
+
+def longer_run(edges, start, width, length, margin, cap):
+    """Length of one more run where a run of length held fewer than three spikes.
+
+    A first spike gives the charge time directly. With no spike the next run is
+    the cap. The result is at least twice the last length and at most the cap.
+    """
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[edges > start]
+    if edges.size >= 3:
+        raise MeasurementError("the run already holds three spikes")
+    if edges.size == 0:
+        return cap
+    return min(max(run_length(edges[0] - start, width, margin, cap), 2 * length), cap)
 
 
 def settle_ms(time, current, target, ramp_end, band=0.05):

@@ -8,7 +8,20 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from watnel import measure, post  # noqa: E402
+from watnel import measure, post, tuning  # noqa: E402
+
+
+def read_curves(folder):
+    """Rates of both ranges, the searched code and the conditions from a tuning run's figures."""
+    values = post.read_values(Path(folder) / tuning.FIGURES_FILE)
+    try:
+        curves = {band: [values[f"rate_{tuning.label(band, mv)}_hz"] for mv in tuning.INPUTS_MV]
+                  for band in ("high", "low")}
+        silent = {band: values[f"spikes_{tuning.label(band, tuning.INPUTS_MV[0])}"] for band in ("high", "low")}
+        extra = {name: values[name] for name in ("trim_code", "vdd", "temp", "vint", "rising", "min_step_pct")}
+    except KeyError as error:
+        raise measure.MeasurementError(f"{tuning.FIGURES_FILE}: no value for {error}") from error
+    return curves, silent, extra
 
 
 def main(argv=None):
@@ -18,20 +31,20 @@ def main(argv=None):
         return 2
     folder, output = Path(argv[0]), Path(argv[1])
     try:
-        figures = post.figures_tuning(folder)
-    except (measure.MeasurementError, KeyError) as error:
+        curves, silent, extra = read_curves(folder)
+    except measure.MeasurementError as error:
         print(f"tuning: {error}", file=sys.stderr)
         return 1
 
     # print the curve
-    inputs = post.TUNING_INPUTS_MV
-    curves = {}
+    inputs = tuning.INPUTS_MV
+    code = int(extra["trim_code"])
+    print(f"{folder.name}: {extra['vdd']:g} V, {extra['temp']:g} C, VINT {extra['vint']:g} V, trim code {code}")
     print(f"{'VIN - VINT (mV)':>16} {'high range (Hz)':>16} {'low range (Hz)':>15}")
-    for band in ("high", "low"):
-        curves[band] = [figures[f"rate_{band}_{mv}mv_hz".replace("-", "minus")] for mv in inputs]
-    for index, mv in enumerate(inputs):
+    print(f"{inputs[0]:>16} {silent['high']:>9.0f} spikes {silent['low']:>8.0f} spikes")
+    for index, mv in enumerate(inputs[1:], start=1):
         print(f"{mv:>16} {curves['high'][index]:>16.1f} {curves['low'][index]:>15.2f}")
-    print(f"rising = {figures['rising']}, smallest step = {figures['min_step_pct']:.2f} % of full scale")
+    print(f"rising = {extra['rising']:g}, smallest step = {extra['min_step_pct']:.2f} % of full scale")
 
     # plot both ranges against their own axes
     figure, high_axis = plt.subplots(figsize=(5.0, 3.2), dpi=100)
@@ -45,7 +58,8 @@ def main(argv=None):
     low_axis.set_ylabel("low range (Hz)", color="tab:orange")
     high_axis.set_ylim(bottom=0)
     low_axis.set_ylim(bottom=0)
-    high_axis.set_title("Tuning curve, schematic, tt 1.8 V 27 C, code 13", fontsize=9)
+    high_axis.set_title(f"Tuning curve, schematic, {folder.name} {extra['vdd']:g} V {extra['temp']:g} C, "
+                        f"VINT {extra['vint']:g} V, code {code}", fontsize=9)
     high_axis.grid(alpha=0.3)
     figure.tight_layout()
     output.parent.mkdir(parents=True, exist_ok=True)

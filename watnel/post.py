@@ -6,8 +6,6 @@ from pathlib import Path
 
 from watnel import measure
 
-TUNING_INPUTS_MV = (-50, 60, 120, 180, 240, 300)
-
 
 def read_values(path):
     """Read 'name = value' lines that a deck printed into a file."""
@@ -38,24 +36,6 @@ def read_columns(folder, name, columns):
     return trace
 
 
-def spike_trace(folder, name):
-    trace = read_columns(folder, name, ("v(spike)", "v(vdd)"))
-    return trace["time"], trace["v(spike)"], float(trace["v(vdd)"][-1])
-
-
-def figures_rate(folder):
-    high = measure.rate_hz(*spike_trace(folder, "rate_high.txt"))
-    low = measure.rate_hz(*spike_trace(folder, "rate_low.txt"))
-    ratio = high / low if low > 0 else 0.0
-    return {"rate_high_hz": high, "rate_low_hz": low, "range_ratio": ratio}
-
-
-def figures_silent(folder):
-    high = measure.spike_count(*spike_trace(folder, "silent_high.txt"))
-    low = measure.spike_count(*spike_trace(folder, "silent_low.txt"))
-    return {"spikes_high": high, "spikes_low": low, "spikes": high + low}
-
-
 def figures_intercept(folder):
     trace = read_columns(folder, "intercept.txt", ("v(vin)", "v(vint)", "inet"))
     crossings = measure.rising_edges(trace["v(vin)"], trace["inet"], 0.0)
@@ -84,38 +64,6 @@ def figures_startup(folder):
     return figures
 
 
-def figures_power(folder):
-    trace = read_columns(folder, "power.txt", ("v(spike)", "v(vdd)", "i(vsupply)"))
-    vdd = float(trace["v(vdd)"][-1])
-    edges = measure.rising_edges(trace["time"], trace["v(spike)"], vdd / 2)
-    if edges.size < 3:
-        raise measure.MeasurementError(f"power.txt: {edges.size} spikes, a whole period needs three")
-    start, stop = edges[1], edges[-1]
-    power = measure.average_power_nw(trace["time"], trace["i(vsupply)"], vdd, start, stop)
-    rate = (edges.size - 2) / (stop - start)
-    return {"power_nw": power, "power_rate_hz": rate, "energy_per_spike_nj": power / rate}
-
-
-def figures_tuning(folder):
-    figures = {}
-    rising = 1
-    steps = []
-    for band in ("high", "low"):
-        rates = []
-        for input_mv in TUNING_INPUTS_MV:
-            trace = spike_trace(folder, f"tuning_{band}_{input_mv}.txt")
-            rates.append(measure.rate_hz(*trace))
-            figures[f"rate_{band}_{input_mv}mv_hz".replace("-", "minus")] = rates[-1]
-        silent = measure.spike_count(*spike_trace(folder, f"tuning_{band}_{TUNING_INPUTS_MV[0]}.txt"))
-        figures[f"rising_{band}"] = measure.rising(silent, rates[1:])
-        figures[f"min_step_{band}_pct"] = measure.min_step_pct(rates[1:])
-        rising = min(rising, figures[f"rising_{band}"])
-        steps.append(figures[f"min_step_{band}_pct"])
-    figures["rising"] = rising
-    figures["min_step_pct"] = min(steps)
-    return figures
-
-
 def figures_schmitt(folder):
     trace = read_columns(folder, "schmitt.txt", ("v(vmem)", "v(fire)", "v(vdd)"))
     vdd = float(trace["v(vdd)"][-1])
@@ -124,12 +72,8 @@ def figures_schmitt(folder):
 
 
 BENCHES = {
-    "rate": figures_rate,
-    "silent": figures_silent,
     "intercept": figures_intercept,
     "startup": figures_startup,
-    "power": figures_power,
-    "tuning": figures_tuning,
     "schmitt": figures_schmitt,
 }
 

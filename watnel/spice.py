@@ -1,29 +1,39 @@
-"""Run the Watnel channel in ngspice from a command bench."""
+"""Run ngspice from a command bench."""
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
-from watnel import measure
-
 ROOT = Path(__file__).resolve().parents[1]
+DEFAULT_VINT = 0.55
+
+FAILURES = re.compile(
+    r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|timestep too small"
+    r"|no such vector|unable to open input file|^undefined parameter|too (few|many) parameters for subcircuit",
+    re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):
-    """An ngspice run that failed or left no result."""
+    """An ngspice run that failed, left no result or ran at other conditions."""
 
 
 def environment():
-    """The corner that signoff hands to a command bench."""
+    """The corner that signoff hands to a command bench, and the row's VINT."""
     try:
         return {
             "header": Path(os.environ["SIGNOFF_HEADER"]),
             "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
             "folder": Path(os.environ.get("SIGNOFF_DIR", ".")),
+            "corner": os.environ.get("SIGNOFF_CORNER", ""),
             "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "vint": float(os.environ.get("SIGNOFF_VINT", DEFAULT_VINT)),
         }
     except KeyError as error:
         raise SimulationError(f"missing signoff variable {error}") from error
+    except ValueError as error:
+        raise SimulationError(f"unreadable signoff variable: {error}") from error
 
 
 def run(folder, name, body, env):
@@ -41,23 +51,16 @@ def run(folder, name, body, env):
         ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines() if line.strip().lower().startswith("error")]
-    if result.returncode != 0 or errors:
+    failures = [line for line in log.splitlines() if FAILURES.search(line)]
+    if result.returncode != 0 or failures:
         raise SimulationError(f"ngspice failed on {deck}, see {name}.log")
     return log
 
 
-def channel_rate(folder, name, env, vint, vin_offset, range_high, trim, stop, max_step):
-    """Rate of the whole channel in its bench fixture, 0 with no spike."""
-    body = (
-        f".param vint = {vint}\n.param vin_offset = {vin_offset}\n"
-        f".param range = {1 if range_high else 0}\n.param trim = {trim}\n"
-        f".include {ROOT / 'cells/watnel.spice'}\n"
-        f".include {ROOT / 'benches/channel_fixture.spice'}\n"
-        ".options abstol=1e-14 method=gear\n"
-        ".control\nset wr_singlescale\nset wr_vecnames\nsave v(spike) v(vdd)\n"
-        f"tran 1u {stop} 0 {max_step}\n"
-        f"wrdata {name}.txt v(spike) v(vdd)\n.endc\n")
-    run(folder, name, body, env)
-    trace = measure.read_trace(folder / f"{name}.txt")
-    return measure.rate_hz(trace["time"], trace["v(spike)"], env["vdd"])
+def check_conditions(log, name, temp):
+    """Make sure that every analysis of a log ran at temp."""
+    found = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
+    if not found:
+        raise SimulationError(f"{name}: the log names no analysis temperature")
+    if any(abs(value - temp) > 1e-3 for value in found):
+        raise SimulationError(f"{name}: ran at {sorted(found)} C, not {temp:g} C")

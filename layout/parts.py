@@ -1,0 +1,474 @@
+# Drawing helpers for sky130 blocks
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "polyres": (66, 13),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "lvtn": (125, 44),
+    "rpm": (86, 20),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "capm": (89, 44),
+    "met4": (71, 20),
+}
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+GRID = 0.005
+
+# MOS unit: source and drain reach 0.29 past the gate, as in the schematic's ad and pd
+SD = 0.29
+POLY_END = 0.13
+# poly contacts keep 0.235 from p-diffusion, so nfets use the same spacing
+GATE_CONTACT = 0.235
+POLY_TOP = 0.485
+
+# tap strip below a device group
+TAP_GAP = 0.40
+TAP_HEIGHT = 0.33
+IMPLANT_SPLIT = 0.20
+
+# placement
+UNIT_GAP = 0.34
+WELL_GAP = 2.5
+GROUP_GAP = 3.0
+ROW_GAP = 1.2
+TALL = 10
+
+# routing
+STUB = 0.23
+TRACK = 0.32
+TRACK_PITCH = 0.50
+TRACK_SPACE = 0.30
+TRUNK = 0.40
+TRUNK_PITCH = 0.80
+
+# met3 kept clear of a MIM's bottom plate (capm.2b, capm.11)
+MIM_CLEAR = 1.4
+
+# precision poly resistor, 0.35 um wide
+RES_WIDTH = 0.35
+RES_PITCH = 0.83
+RES_HEAD = 2.08
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Canvas:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*pair) for key, pair in LAYERS.items()}
+        self.label_index = {key: self.layout.layer(*pair) for key, pair in LABELS.items()}
+
+    def box(self, layer, x0, y0, x1, y1):
+        left, right = sorted((snap(x0), snap(x1)))
+        bottom, top = sorted((snap(y0), snap(y1)))
+        self.cell.shapes(self.index[layer]).insert(db.DBox(left, bottom, right, top))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, x, y, text):
+        self.cell.shapes(self.label_index[layer]).insert(db.DText(text, snap(x), snap(y)))
+
+    def write(self, path):
+        self.layout.write(str(path))
+
+
+def spread(start, stop, size, pitch):
+    """Centres of as many cuts of size at pitch as fit in [start, stop], centred."""
+    count = max(1, int((stop - start - size) / pitch + 1e-9) + 1)
+    middle = (start + stop) / 2
+    first = middle - (count - 1) * pitch / 2
+    return [snap(first + index * pitch) for index in range(count)]
+
+
+def contact_column(canvas, x, y0, y1):
+    """Diffusion contacts centred on x between y0 and y1; returns the bottom of met1."""
+    licons = spread(y0 + 0.06, y1 - 0.06, 0.17, 0.34)
+    for y in licons:
+        canvas.square("licon", x, y, 0.17)
+
+    # keep the li strip above its minimum area on narrow devices
+    bottom = min(licons[0] - 0.165, (y0 + y1) / 2 - 0.18)
+    top = max(licons[-1] + 0.165, (y0 + y1) / 2 + 0.18)
+    canvas.box("li", x - 0.085, bottom, x + 0.085, top)
+    mcons = spread(bottom, top, 0.17, 0.36)
+    for y in mcons:
+        canvas.square("mcon", x, y, 0.17)
+    return mcons[0] - 0.145
+
+
+def mos(canvas, x, y, w, l):
+    """One MOS unit with its diffusion's lower left corner at (x, y).
+
+    Returns the terminals as {name: (x, y where met1 starts)}; met1 runs up
+    from there, STUB wide, and the caller extends it.
+    """
+    length = 2 * SD + l
+    canvas.box("diff", x, y, x + length, y + w)
+    gate = x + SD + l / 2
+    canvas.box("poly", x + SD, y - POLY_END, x + SD + l, y + w + POLY_TOP)
+
+    # gate contact above the diffusion
+    contact = y + w + GATE_CONTACT + 0.085
+    canvas.square("licon", gate, contact, 0.17)
+    canvas.square("mcon", gate, contact, 0.17)
+    canvas.box("li", gate - 0.085, contact - 0.165, gate + 0.085, contact + 0.175)
+    canvas.box("npc", gate - 0.185, contact - 0.185, gate + 0.185, contact + 0.185)
+
+    source = x + 0.145
+    drain = x + length - 0.145
+    return {
+        "s": (source, contact_column(canvas, source, y, y + w)),
+        "g": (gate, contact - 0.145),
+        "d": (drain, contact_column(canvas, drain, y, y + w)),
+    }
+
+
+def tap_strip(canvas, x0, x1, y_top, metal=True):
+    """Tap diffusion from x0 to x1 whose top edge is y_top; returns its centre line.
+
+    Without metal the strip stops at li, for the caller to join at one point.
+    """
+    middle = y_top - TAP_HEIGHT / 2
+    canvas.box("tap", x0, y_top - TAP_HEIGHT, x1, y_top)
+    for x in spread(x0 + 0.12, x1 - 0.12, 0.17, 0.34):
+        canvas.square("licon", x, middle, 0.17)
+    canvas.box("li", x0, y_top - TAP_HEIGHT, x1, y_top)
+    if not metal:
+        return middle
+    mcons = spread(x0 + 0.06, x1 - 0.06, 0.17, 0.36)
+    for x in mcons:
+        canvas.square("mcon", x, middle, 0.17)
+    canvas.box("met1", mcons[0] - 0.145, middle - 0.145, mcons[-1] + 0.145, middle + 0.145)
+    return middle
+
+
+def via1(canvas, x, y):
+    canvas.square("via1", x, y, 0.15)
+    canvas.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    canvas.box("met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+
+def via2(canvas, x, y):
+    canvas.square("via2", x, y, 0.20)
+    canvas.box("met2", x - 0.185, y - 0.16, x + 0.185, y + 0.16)
+    canvas.box("met3", x - 0.20, y - 0.20, x + 0.20, y + 0.20)
+
+
+def via3(canvas, x, y):
+    canvas.square("via3", x, y, 0.20)
+    canvas.box("met3", x - 0.20, y - 0.20, x + 0.20, y + 0.20)
+    canvas.box("met4", x - 0.20, y - 0.20, x + 0.20, y + 0.20)
+
+
+def res_leg(canvas, x, y, length):
+    """Horizontal res_high_po_0p35 leg whose body starts at x, centred on y.
+
+    Returns the met1 end pads as ((x0, x1), (x0, x1)), left end first.
+    """
+    end = x + length
+    canvas.box("poly", x - RES_HEAD, y - RES_WIDTH / 2, end + RES_HEAD, y + RES_WIDTH / 2)
+    canvas.box("polyres", x, y - RES_WIDTH / 2, end, y + RES_WIDTH / 2)
+    pads = []
+    for outer, inner in ((x - 2.0, x), (end, end + 2.0)):
+        canvas.box("licon", outer, y - 0.095, inner, y + 0.095)
+        head = (outer - 0.08, inner) if outer < x else (outer, inner + 0.08)
+        canvas.box("li", head[0], y - RES_WIDTH / 2, head[1], y + RES_WIDTH / 2)
+        mcons = spread(outer, inner, 0.17, 0.36)
+        for cut in mcons:
+            canvas.square("mcon", cut, y, 0.17)
+        pad = (mcons[0] - 0.145, mcons[-1] + 0.145)
+        canvas.box("met1", pad[0], y - 0.125, pad[1], y + 0.125)
+        pads.append(pad)
+    return tuple(pads)
+
+
+def mim(canvas, x, y, w, l):
+    """cap_mim_m3_1 with its capm's lower left corner at (x, y); met3 below, met4 on top."""
+    canvas.box("capm", x, y, x + w, y + l)
+    canvas.box("met3", x - 0.2, y - 0.2, x + w + 0.2, y + l + 0.2)
+    for cut_x in spread(x + 0.2, x + w - 0.2, 0.2, 0.4):
+        for cut_y in spread(y + 0.2, y + l - 0.2, 0.2, 0.4):
+            canvas.square("via3", cut_x, cut_y, 0.2)
+    canvas.box("met4", x + 0.195, y + 0.195, x + w - 0.195, y + l - 0.195)
+
+
+def is_nmos(model):
+    return model.startswith("nfet")
+
+
+def rail(model):
+    return "vss" if is_nmos(model) else "vdd"
+
+
+class Row:
+    """Pins of one row and the spans that trunks must keep clear of, filled in
+    while the row is drawn."""
+
+    def __init__(self):
+        self.pins = []
+        self.keepouts = []
+
+    def pin(self, net, x, y, layer="met1"):
+        """A pin rises from (x, y) to the row's channel on layer (met1, met3 or
+        met4); a "side" pin is joined on met2 at height y straight to its trunk."""
+        self.pins.append((net, snap(x), y, layer))
+
+    def keepout(self, x0, x1):
+        self.keepouts.append((x0, x1))
+
+
+def draw_group(canvas, units, x, base, row):
+    """One group of MOS units (name, model, W, L, drain, gate, source, body)
+    placed left to right from x, sharing one implant, threshold layer, tap
+    strip and, for pfets, one n-well on the common body. Returns the right
+    edge and the top of the group."""
+    model = units[0][1]
+    nmos = is_nmos(model)
+    body = units[0][7]
+    if any(unit[7] != body for unit in units):
+        raise ValueError(f"group {units[0][0]} has more than one body net")
+    left = x
+    top = base
+    gates = []
+    for name, _, w, l, drain, gate, source, _ in units:
+        pins = mos(canvas, x, base, w, l)
+        for key, net in (("s", source), ("g", gate), ("d", drain)):
+            row.pin(net, *pins[key])
+        gates.append((x + SD, x + SD + l))
+        top = max(top, base + w)
+        x += 2 * SD + l + UNIT_GAP
+    right = x - UNIT_GAP
+
+    # tap strip under the group, reached by a stub left of the first unit
+    tap_left = left - 0.8
+    tap_top = base - TAP_GAP
+    middle = tap_strip(canvas, tap_left, right, tap_top)
+    row.pin(body, left - 0.5, middle - 0.145)
+
+    # implants, well and threshold adjust
+    split = base - IMPLANT_SPLIT
+    tap_bottom = tap_top - TAP_HEIGHT
+    device_implant, tap_implant = ("nsdm", "psdm") if nmos else ("psdm", "nsdm")
+    canvas.box(device_implant, left - 0.2, split, right + 0.2, top + 0.2)
+    canvas.box(tap_implant, tap_left - 0.2, tap_bottom - 0.2, right + 0.2, split)
+    well_top = top + 0.2
+
+    # Tap tall groups above the gates as well, because every diffusion must lie
+    # within 15 um of a tap. This strip is joined on li to the tap stub.
+    edge = top + POLY_TOP + 0.02
+    if top - base > TALL:
+        upper = edge + 0.3 + TAP_HEIGHT
+        middle = tap_strip(canvas, tap_left, right, upper, metal=False)
+        canvas.square("mcon", left - 0.5, middle, 0.17)
+        canvas.box(tap_implant, tap_left - 0.2, top + 0.2, right + 0.2, upper + 0.2)
+        well_top = upper + 0.2
+        edge = upper + 0.2
+    if not nmos:
+        canvas.box("nwell", tap_left - 0.2, tap_bottom - 0.2, right + 0.2, well_top)
+    if model.endswith("lvt"):
+        canvas.box("lvtn", gates[0][0] - 0.18, base - 0.18, gates[-1][1] + 0.18, top + 0.18)
+    return right, edge
+
+
+def draw_apart(canvas, units, x, base, row):
+    """Units each in a well and tap of their own, far enough apart for wells
+    at different potentials. Returns the right edge and the top."""
+    top = base
+    for unit in units:
+        right, edge = draw_group(canvas, [unit], x, base, row)
+        top = max(top, edge)
+        x = right + WELL_GAP
+    return x - WELL_GAP, top
+
+
+def draw_mim(canvas, x, base, w, l, top_net, bottom_net, row):
+    """cap_mim_m3_1 from x; returns its right edge and top."""
+    left = x + 0.2
+    mim(canvas, left, base, w, l)
+
+    # bottom plate rises on met3, top plate on met4, far enough apart for the plate spacing
+    row.pin(bottom_net, left + 0.6, base + l, "met3")
+    row.pin(top_net, left + w - 0.6, base + l - 0.4, "met4")
+    row.keepout(x - MIM_CLEAR, left + w + 0.2 + MIM_CLEAR)
+    return left + w + 0.2, base + l + 0.2 + MIM_CLEAR
+
+
+def draw_stub(canvas, x, start, layer, track):
+    if layer == "met1":
+        canvas.box("met1", x - STUB / 2, start, x + STUB / 2, track + 0.16)
+        via1(canvas, x, track)
+    elif layer == "met3":
+        canvas.box("met3", x - 0.2, start, x + 0.2, track + 0.2)
+        via2(canvas, x, track)
+    else:
+        canvas.box("met4", x - 0.2, start, x + 0.2, track + 0.3)
+        via3(canvas, x, track)
+        canvas.box("met3", x - 0.3, track - 0.3, x + 0.3, track + 0.3)
+        via2(canvas, x, track)
+
+
+def pack(intervals):
+    """Left-edge channel assignment: {net: (left, right)} to {net: track index}."""
+    ends = []
+    tracks = {}
+    for net, (left, right) in sorted(intervals.items(), key=lambda item: (item[1][0], item[0])):
+        for index, end in enumerate(ends):
+            if end + TRACK_SPACE <= left:
+                ends[index] = right
+                tracks[net] = index
+                break
+        else:
+            tracks[net] = len(ends)
+            ends.append(right)
+    return tracks
+
+
+class Floor:
+    """Rows stacked bottom up, each with a channel of met2 tracks above it.
+
+    Nets that leave a row (ports, probed nets and nets of several rows) run on
+    vertical met3 trunks, each placed near the middle of its pins and labelled
+    there when it is a port or probed net. Rows are callables draw(canvas,
+    base, row) that draw from base upwards, fill row and return their top.
+    """
+
+    def __init__(self, name, ports, probed=()):
+        self.name = name
+        self.ports = list(ports)
+        self.probed = list(probed)
+        self.rows = []
+
+    def add(self, draw):
+        self.rows.append(draw)
+
+    def trunks(self):
+        """Place the trunks from a trial drawing of every row."""
+        trial = Canvas(self.name)
+        pins_by_row = []
+        keepouts = []
+        for draw in self.rows:
+            row = Row()
+            draw(trial, 0.0, row)
+            pins_by_row.append(row.pins)
+            keepouts += row.keepouts
+
+        rows_of = {}
+        xs_of = {}
+        for number, pins in enumerate(pins_by_row):
+            for net, x, _, layer in pins:
+                rows_of.setdefault(net, set()).add(number)
+                xs_of.setdefault(net, []).append(x)
+                if layer == "side":
+                    rows_of[net].add(-1)
+        names = [net for net in xs_of
+                 if net in self.ports + self.probed or len(rows_of[net]) > 1]
+        missing = set(self.ports + self.probed) - set(names)
+        if missing:
+            raise SystemExit(f"{self.name}: {sorted(missing)} reach no row")
+
+        # give each net the free slot nearest its median pin, busiest nets first
+        box = trial.cell.dbbox()
+        slots = [snap(box.left + 0.5 + index * TRUNK_PITCH)
+                 for index in range(int((box.width() - 1.0) / TRUNK_PITCH) + 1)]
+        free = [x for x in slots
+                if not any(low - TRUNK / 2 <= x <= high + TRUNK / 2 for low, high in keepouts)]
+        place = {}
+        for net in sorted(names, key=lambda net: (-len(xs_of[net]), net)):
+            xs = sorted(xs_of[net])
+            want = xs[len(xs) // 2]
+            best = min(free, key=lambda x: (abs(x - want), x))
+            free.remove(best)
+            place[net] = best
+        return place
+
+    def build(self):
+        place = self.trunks()
+        canvas = Canvas(self.name)
+        reach = {net: [] for net in place}
+        base = 0.0
+        print(f"{self.name}: {len(self.rows)} rows, {len(place)} trunks")
+        for number, draw in enumerate(self.rows):
+            row = Row()
+            top = draw(canvas, base, row)
+
+            # join side pins to their trunks on met2
+            for net, x, y, layer in row.pins:
+                if layer == "side":
+                    trunk = place[net]
+                    canvas.box("met2", min(x, trunk) - 0.185, y - 0.16, max(x, trunk) + 0.185, y + 0.16)
+                    via2(canvas, trunk, y)
+                    reach[net].append(y)
+            pins = [pin for pin in row.pins if pin[3] != "side"]
+            if not pins:
+                base = top + ROW_GAP
+                continue
+
+            # pack one span of track for each net, from the left
+            spans = {}
+            for net, x, _, layer in pins:
+                half = 0.13 if layer == "met1" else 0.3
+                low, high = spans.get(net, (x - half, x + half))
+                spans[net] = (min(low, x - half), max(high, x + half))
+            for net in spans:
+                if net in place:
+                    low, high = spans[net]
+                    spans[net] = (min(low, place[net] - 0.185), max(high, place[net] + 0.185))
+            tracks = pack(spans)
+            channel = top + 0.5
+            track_at = {net: channel + 0.16 + index * TRACK_PITCH for net, index in tracks.items()}
+            for net, x, start, layer in pins:
+                draw_stub(canvas, x, start, layer, track_at[net])
+            for net, (low, high) in spans.items():
+                y = track_at[net]
+                canvas.box("met2", low, y - TRACK / 2, high, y + TRACK / 2)
+                if net in place:
+                    via2(canvas, place[net], y)
+                    reach[net].append(y)
+            count = max(tracks.values()) + 1
+            print(f"  row {number + 1}: {len(pins)} pins, {len(spans)} nets on {count} tracks")
+            base = channel + count * TRACK_PITCH + ROW_GAP
+
+        # draw the trunks on met3 and label the ports and probed nets on them
+        for net, x in place.items():
+            low, high = min(reach[net]) - 0.2, max(reach[net]) + 0.2
+            high = max(high, low + 2.0)
+            canvas.box("met3", x - TRUNK / 2, low, x + TRUNK / 2, high)
+            if net in self.ports + self.probed:
+                canvas.label("met3", x, (low + high) / 2, net)
+        return canvas
+
+
+def draw_row(canvas, groups, x, base, row):
+    """Groups left to right from x: lists of units, ("apart", units) for
+    units in wells of their own, or ("mim", w, l, top_net, bottom_net)."""
+    top = base
+    for group in groups:
+        if group[0] == "mim":
+            right, edge = draw_mim(canvas, x, base, *group[1:], row)
+        elif group[0] == "apart":
+            right, edge = draw_apart(canvas, group[1], x, base, row)
+        else:
+            right, edge = draw_group(canvas, group, x, base, row)
+        top = max(top, edge)
+        x = right + GROUP_GAP
+    return top

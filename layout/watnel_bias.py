@@ -1,0 +1,241 @@
+# Watnel bias block layout
+
+import sys
+from pathlib import Path
+
+import parts
+
+CELL = "watnel_bias"
+PORTS = ["vdd", "vss", "range", "trim4", "trim3", "trim2", "trim1", "trim0",
+         "ib_tail", "ib_leak", "ib_schmitt", "ib_oneshot"]
+PROBED = ["ngate", "pgate"]
+
+# name, model, W, L, drain, gate, source; the body is vss for nfets and vdd for pfets
+DEVICES = """
+XMN1    nfet      4    8   ngate       ngate     vss
+XMN2A   nfet      4    8   pgate       ngate     rtop
+XMN2B   nfet      4    8   pgate       ngate     rtop
+XMN2C   nfet      4    8   pgate       ngate     rtop
+XMN2D   nfet      4    8   pgate       ngate     rtop
+XMP1A   pfet_lvt  2    8   pgate       pgate     vdd
+XMP1B   pfet_lvt  2    8   pgate       pgate     vdd
+XMP1C   pfet_lvt  2    8   pgate       pgate     vdd
+XMP1D   pfet_lvt  2    8   pgate       pgate     vdd
+XMP1E   pfet_lvt  2    8   pgate       pgate     vdd
+XMP1F   pfet_lvt  2    8   pgate       pgate     vdd
+XMP1G   pfet_lvt  2    8   pgate       pgate     vdd
+XMP1H   pfet_lvt  2    8   pgate       pgate     vdd
+XMP2A   pfet_lvt  2    8   ngate       pgate     vdd
+XMP2B   pfet_lvt  2    8   ngate       pgate     vdd
+XMP2C   pfet_lvt  2    8   ngate       pgate     vdd
+XMP2D   pfet_lvt  2    8   ngate       pgate     vdd
+XMP2E   pfet_lvt  2    8   ngate       pgate     vdd
+XMP2F   pfet_lvt  2    8   ngate       pgate     vdd
+XMP2G   pfet_lvt  2    8   ngate       pgate     vdd
+XMP2H   pfet_lvt  2    8   ngate       pgate     vdd
+XSPULL  pfet      0.42 1   kick        vdd       vdd
+XSSENSE nfet      0.42 8   kick        ngate     vss
+XSKICK  nfet      0.5  4   pgate       kick      ngate
+XF1     pfet_lvt  2    8   legf        pgate     vdd
+XF2     pfet_lvt  2    8   legf        pgate     vdd
+XF3     pfet_lvt  2    8   legf        pgate     vdd
+XF4     pfet_lvt  2    8   legf        pgate     vdd
+XFT1    pfet_lvt  2    8   ft1         pgate     vdd
+XFT2    pfet_lvt  2    8   ft2         pgate     ft1
+XFT3    pfet_lvt  2    8   legf        pgate     ft2
+XFH1    pfet_lvt  2    8   fh1         pgate     vdd
+XFH2    pfet_lvt  2    8   legf        pgate     fh1
+XFQ1    pfet_lvt  2    8   fq1         pgate     vdd
+XFQ2    pfet_lvt  2    8   fq2         pgate     fq1
+XFQ3    pfet_lvt  2    8   fq3         pgate     fq2
+XFQ4    pfet_lvt  2    8   legf        pgate     fq3
+XB4A    pfet_lvt  2    8   leg4        pgate     vdd
+XB4B    pfet_lvt  2    8   leg4        pgate     vdd
+XB4C    pfet_lvt  2    8   leg4        pgate     vdd
+XB4D    pfet_lvt  2    8   leg4        pgate     vdd
+XB3A    pfet_lvt  2    8   leg3        pgate     vdd
+XB3B    pfet_lvt  2    8   leg3        pgate     vdd
+XB2     pfet_lvt  2    8   leg2        pgate     vdd
+XB1A    pfet_lvt  2    8   b1mid       pgate     vdd
+XB1B    pfet_lvt  2    8   leg1        pgate     b1mid
+XB0A    pfet_lvt  2    8   b0mid1      pgate     vdd
+XB0B    pfet_lvt  2    8   b0mid2      pgate     b0mid1
+XB0C    pfet_lvt  2    8   b0mid3      pgate     b0mid2
+XB0D    pfet_lvt  2    8   leg0        pgate     b0mid3
+XSWF    nfet_lvt  4    0.5 legf        vdd       ncascode
+XSW4    nfet_lvt  4    0.5 leg4        trim4     ncascode
+XSW3    nfet_lvt  4    0.5 leg3        trim3     ncascode
+XSW2    nfet_lvt  4    0.5 leg2        trim2     ncascode
+XSW1    nfet_lvt  4    0.5 leg1        trim1     ncascode
+XSW0    nfet_lvt  4    0.5 leg0        trim0     ncascode
+XTC     nfet      2    4   ib_tail     ncascode  tailmid
+XCC     nfet      2    4   pcascode    ncascode  turnmid
+XC0     nfet      2    8   turnmid     nmirror   vss
+XLC0    pfet_lvt  2    4   ib_leak     pcascode  leakmid
+XLSW    nfet      1    8   leakhigh    range     ib_leak
+"""
+
+# repeated units: name prefix, numbers, model, W, L, drain, gate, source
+UNITS = [
+    ("XM", range(10), "nfet", 2, 8, "nmirror", "nmirror", "vss"),
+    ("XMC", range(10), "nfet", 2, 4, "ncascode", "ncascode", "nmirror"),
+    ("XT", range(1), "nfet", 2, 8, "tailmid", "nmirror", "vss"),
+    ("XT", range(1, 10), "nfet", 2, 8, "tailnine", "nmirror", "vss"),
+    ("XTC", range(1, 10), "nfet", 2, 4, "ib_tail", "ncascode", "tailnine"),
+    ("XD", range(10), "pfet_lvt", 1, 20, "pmirror", "pmirror", "vdd"),
+    ("XDC", range(10), "pfet_lvt", 2, 4, "pcascode", "pcascode", "pmirror"),
+    ("XL", range(1), "pfet_lvt", 1, 20, "leakmid", "pmirror", "vdd"),
+    ("XL", range(1, 10), "pfet_lvt", 1, 20, "leaknine", "pmirror", "vdd"),
+    ("XLC", range(1, 10), "pfet_lvt", 2, 4, "leakhigh", "pcascode", "leaknine"),
+    ("XS", range(10), "pfet_lvt", 1, 20, "schmittmid", "pmirror", "vdd"),
+    ("XSC", range(10), "pfet_lvt", 2, 4, "ib_schmitt", "pcascode", "schmittmid"),
+    ("XO", range(5), "pfet_lvt", 1, 20, "oneshotmid", "pmirror", "vdd"),
+    ("XOC", range(5), "pfet_lvt", 2, 4, "ib_oneshot", "pcascode", "oneshotmid"),
+]
+
+# Rows from the bottom up, above the reference resistor, each a list of
+# groups placed left to right. A group shares one implant, well, threshold
+# layer and tap; "dummy" is a unit of the group's size with every terminal on
+# the rail.
+CORE_PMOS = ["XMP1A", "XMP2A", "XMP2B", "XMP1B", "XMP1C", "XMP2C", "XMP2D", "XMP1D"]
+CORE_PMOS_2 = ["XMP1E", "XMP2E", "XMP2F", "XMP1F", "XMP1G", "XMP2G", "XMP2H", "XMP1H"]
+OUTPUT_NMOS = ["XM0", "XT1", "XM1", "XT2", "XM2", "XT3", "XM3", "XT4", "XM4", "XT0", "XC0",
+               "XT5", "XM5", "XT6", "XM6", "XT7", "XM7", "XT8", "XM8", "XT9", "XM9"]
+CASCODE_NMOS = ([f"XMC{index}" for index in range(10)] + ["XCC", "XTC"]
+                + [f"XTC{index}" for index in range(1, 10)])
+CASCODE_PMOS = ([f"XDC{index}" for index in range(10)] + ["XLC0"]
+                + [f"XLC{index}" for index in range(1, 10)]
+                + [f"XSC{index}" for index in range(10)] + [f"XOC{index}" for index in range(5)])
+TRIM_PMOS = ["XB4A", "XB4B", "XB3A", "XB0A", "XB0B", "XFQ1", "XFQ2", "XFT1", "XFT2", "XFH1",
+             "XB1A", "XFH2", "XFT3", "XFQ3", "XFQ4", "XB0C", "XB0D", "XB1B", "XB3B", "XB4C",
+             "XB4D"]
+ROWS = [
+    [["dummy"] + OUTPUT_NMOS + ["dummy"]],
+    [CASCODE_NMOS,
+     ["dummy", "XMN2A", "XMN2B", "XMN1", "XMN2C", "XMN2D", "dummy"],
+     ["XSWF", "XSW4", "XSW3", "XSW2", "XSW1", "XSW0"],
+     ["XLSW", "XSSENSE", "XSKICK"]],
+    [["dummy", "XF1", "XF2"] + CORE_PMOS + ["XB2"] + CORE_PMOS_2 + ["XF3", "XF4", "dummy"]],
+    [["dummy"] + TRIM_PMOS + ["dummy"]],
+    [CASCODE_PMOS, ["XSPULL"]],
+] + [
+    [["dummy", f"XD{2 * row}", f"XL{2 * row}", f"XS{2 * row}", f"XO{row}",
+      f"XS{2 * row + 1}", f"XL{2 * row + 1}", f"XD{2 * row + 1}", "dummy"]]
+    for row in range(5)
+]
+
+# The start-up kick capacitor, top plate first, beside the resistor
+MIM = {"XCKICK": (10, 10, "kick", "vdd")}
+
+# Reference resistor: four segments of l = 694 in series from rtop to vss.
+# Each segment is drawn as four straight legs of 173.5 um joined by metal, so
+# sixteen legs make the loop resistance. netgen merges the series legs and
+# compares their total length with the schematic's.
+SEGMENTS = 4
+LEGS_PER_SEGMENT = 4
+SEGMENT_LENGTH = 694
+
+
+def devices():
+    table = {}
+    for line in DEVICES.strip().splitlines():
+        name, model, w, l, drain, gate, source = line.split()
+        table[name] = (model, float(w), float(l), drain, gate, source, parts.rail(model))
+    for prefix, numbers, model, w, l, drain, gate, source in UNITS:
+        for number in numbers:
+            table[f"{prefix}{number}"] = (model, w, l, drain, gate, source, parts.rail(model))
+    return table
+
+
+def resolve(group, table):
+    """The group's units as (name, model, W, L, drain, gate, source, body)."""
+    model, w, l = next(table[name] for name in group if name != "dummy")[:3]
+    rail = parts.rail(model)
+    return [(name, model, w, l, rail, rail, rail, rail) if name == "dummy" else (name,) + table[name]
+            for name in group]
+
+
+def draw_resistor(canvas, x, base, row):
+    """Serpentine of straight legs with a dummy leg at each side, and the kick
+    capacitor to its right; returns the top."""
+    legs = SEGMENTS * LEGS_PER_SEGMENT
+    length = SEGMENT_LENGTH / LEGS_PER_SEGMENT
+    body = x + parts.RES_HEAD + 0.4
+    first = base + 1.0
+    centres = [first + index * parts.RES_PITCH for index in range(legs + 2)]
+    pads = [parts.res_leg(canvas, body, y, length) for y in centres]
+
+    # marker, implant and contact layers over every leg
+    poly_left = body - parts.RES_HEAD
+    poly_right = body + length + parts.RES_HEAD
+    low = centres[0] - parts.RES_WIDTH / 2
+    high = centres[-1] + parts.RES_WIDTH / 2
+    canvas.box("rpm", poly_left - 0.2, low - 0.46, poly_right + 0.2, high + 0.46)
+    canvas.box("npc", poly_left - 0.095, low - 0.095, poly_right + 0.095, high + 0.095)
+
+    # substrate taps below and above, tied to vss
+    taps = []
+    for tap_top in (low - 0.6, high + 0.6 + parts.TAP_HEIGHT):
+        middle = parts.tap_strip(canvas, x, poly_right, tap_top)
+        taps.append(middle)
+        parts.via1(canvas, x + 1.0, middle)
+        row.pin("vss", x + 1.0, middle, "side")
+    canvas.box("psdm", x - 0.2, taps[0] - 0.4, poly_right + 0.2, taps[1] + 0.4)
+
+    # dummy legs shorted to the taps
+    for leg, tap in ((0, taps[0]), (legs + 1, taps[1])):
+        for pad in pads[leg]:
+            canvas.box("met1", pad[0], min(tap, centres[leg]), pad[1], max(tap, centres[leg]))
+
+    # join neighbouring legs, alternating right and left ends
+    for leg in range(1, legs):
+        side = 1 if leg % 2 else 0
+        pad = pads[leg][side]
+        canvas.box("met1", pad[0], centres[leg] - 0.125, pad[1], centres[leg + 1] + 0.125)
+
+    # first and last active legs end on the left, at rtop and vss
+    for leg, net in ((1, "rtop"), (legs, "vss")):
+        via_x = pads[leg][0][0] + 0.13
+        parts.via1(canvas, via_x, centres[leg])
+        row.pin(net, via_x, centres[leg], "side")
+
+    # kick capacitor in the corner that the resistor leaves free
+    w, l, top_net, bottom_net = MIM["XCKICK"]
+    _, mim_top = parts.draw_mim(canvas, poly_right + parts.GROUP_GAP, base, w, l, top_net, bottom_net, row)
+    return max(taps[1] + 0.7, mim_top)
+
+
+def check_placed(table):
+    """Every device is drawn once."""
+    drawn = [name for groups in ROWS for group in groups for name in group if name != "dummy"]
+    drawn += list(MIM)
+    expected = list(table) + list(MIM)
+    if sorted(drawn) != sorted(expected):
+        missing = sorted(set(expected) - set(drawn))
+        extra = sorted(set(drawn) - set(expected)) + sorted({name for name in drawn if drawn.count(name) > 1})
+        raise SystemExit(f"{CELL}: not drawn {missing}, unknown or repeated {extra}")
+
+
+def main(out_folder):
+    table = devices()
+    check_placed(table)
+    floor = parts.Floor(CELL, PORTS, PROBED)
+    print(f"{CELL}: {len(table)} devices")
+
+    # reference resistor at the bottom, then the rows of devices
+    floor.add(lambda canvas, base, row: draw_resistor(canvas, 0.8, base, row))
+    for groups in ROWS:
+        resolved = [resolve(group, table) for group in groups]
+        floor.add(lambda canvas, base, row, resolved=resolved:
+                  parts.draw_row(canvas, resolved, 0.8, base, row))
+    canvas = floor.build()
+
+    path = Path(out_folder) / f"{CELL}.gds"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    canvas.write(path)
+    box = canvas.cell.dbbox()
+    print(f"{CELL}: {box.width():.2f} x {box.height():.2f} um written to {path}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds")

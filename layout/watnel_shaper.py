@@ -1,0 +1,167 @@
+# Watnel shaper layout
+
+import sys
+from pathlib import Path
+
+import parts
+
+CELL = "watnel_shaper"
+PORTS = ["vdd", "vss", "vin", "vint", "ib_tail", "range", "imem"]
+
+# nets that the headroom bench reads inside the block
+PROBED = ["tail", "din", "dref"]
+
+# name, model, W, L, drain, gate, source, body
+DEVICES = """
+XMPD1   pfet_lvt  2     8    ib_tail    ib_tail    vdd    vdd
+XMPD2   pfet_lvt  2     8    ib_tail    ib_tail    vdd    vdd
+XMPT    pfet_lvt  2     8    tail       ib_tail    vdd    vdd
+XMPF    pfet_lvt  1     20   fdiode     ib_tail    vdd    vdd
+XMFD    nfet      4     8    fdiode     fdiode     vss    vss
+XMFS    nfet      1     20   vgate      fdiode     vss    vss
+XMF     nfet_lvt  40    0.5  vdd        vint       vgate  vss
+XMPI1   pfet_lvt  8     16   din        vgate      tail   vin
+XMPR1   pfet_lvt  8     16   dref       vgate      tail   vint
+XMPR2   pfet_lvt  8     16   dref       vgate      tail   vint
+XMPI2   pfet_lvt  8     16   din        vgate      tail   vin
+XMNI    nfet_lvt  20    8    din        din        vss    vss
+XMNC    nfet_lvt  20    8    dref       din        vss    vss
+XMPK    pfet_lvt  1     20   cbias      ib_tail    vdd    vdd
+XMKA    nfet      2     4    cbias      cbias      cmid   vss
+XMKB    nfet      2     4    cmid       cmid       vss    vss
+XMCH    nfet      2     4    imem       gate_high  outh   vss
+XMNL    nfet      2     4    outl       dref       vss    vss
+XMCL    nfet      2     4    imem       gate_low   outl   vss
+XMRP    pfet      0.42  0.5  range_n    range      vdd    vdd
+XMRN    nfet      0.42  0.5  range_n    range      vss    vss
+XMHP    pfet_lvt  0.42  1    gate_high  range_n    cbias  vdd
+XMHN    nfet      0.42  1    gate_high  range_n    vss    vss
+XMLP    pfet_lvt  0.42  1    gate_low   range      cbias  vdd
+XMLN    nfet      0.42  1    gate_low   range      vss    vss
+"""
+
+# repeated units: name prefix, count, model, W, L, drain, gate, source
+UNITS = [
+    ("XMNX", 40, "nfet", 2, 4, "dref", "dref", "vss"),
+    ("XMNH", 10, "nfet", 2, 4, "outh", "dref", "vss"),
+]
+
+# Wide devices are drawn as parallel fingers of equal width, which LVS merges
+# back into the schematic's device.
+FINGERS = {"XMF": 8, "XMNI": 4, "XMNC": 4}
+
+
+def bank_row(bank, outputs, extra):
+    """Bank units with the output units spread evenly among them, the extra
+    units in the middle and dummies at the ends."""
+    total = len(bank) + len(outputs)
+    slots = {round((index + 0.5) * total / len(outputs) - 0.5) for index in range(len(outputs))}
+    bank, outputs = iter(bank), iter(outputs)
+    units = [next(outputs) if slot in slots else next(bank) for slot in range(total)]
+    middle = len(units) // 2
+    return ["dummy"] + units[:middle] + extra + units[middle:] + ["dummy"]
+
+
+def bank_rows():
+    """The bank, the output units and the cascode-bias diodes as one array of
+    identical units in two rows."""
+    bank = [f"XMNX{number}" for number in range(1, UNITS[0][1] + 1)]
+    outputs = [f"XMNH{number}" for number in range(1, UNITS[1][1] + 1)]
+    half_bank, half_outputs = len(bank) // 2, len(outputs) // 2
+    return (bank_row(bank[:half_bank], outputs[:half_outputs], ["XMNL", "XMKB"]),
+            bank_row(bank[half_bank:], outputs[half_outputs:], ["XMKA"]))
+
+
+BANK_LOW, BANK_HIGH = bank_rows()
+
+# The pair's halves sit in wells of their own, on vin for XMPI1 and XMPI2 and
+# on vint for XMPR1 and XMPR2, in the order A B B A. Each end dummy has its
+# well, gate, source and drain on vdd, so it is off and loads neither input.
+PAIR = ["dummy", "XMPI1", "XMPR1", "XMPR2", "XMPI2", "dummy"]
+
+# Rectifying load fingers in the order A B B A A B B A, so the diode and its
+# copy share one centroid.
+LOAD = ["dummy", "XMNI/1", "XMNC/1", "XMNC/2", "XMNI/2",
+        "XMNI/3", "XMNC/3", "XMNC/4", "XMNI/4", "dummy"]
+
+# Rows from the bottom up, each a list of groups placed left to right
+ROWS = [
+    [BANK_LOW],
+    [BANK_HIGH],
+    [LOAD,
+     [f"XMF/{number}" for number in range(1, FINGERS["XMF"] + 1)],
+     ["XMCH", "XMCL", "XMRN", "XMHN", "XMLN"],
+     ["XMRP"],
+     ["XMHP", "XMLP"]],
+    [("apart", PAIR)],
+    [["dummy", "XMPD1", "XMPT", "XMPD2", "dummy"],
+     ["XMPF", "XMPK"],
+     ["XMFD", "XMFS"]],
+]
+
+
+def devices():
+    table = {}
+    for line in DEVICES.strip().splitlines():
+        name, model, w, l, drain, gate, source, body = line.split()
+        table[name] = (model, float(w), float(l), drain, gate, source, body)
+    for prefix, count, model, w, l, drain, gate, source in UNITS:
+        for number in range(1, count + 1):
+            table[f"{prefix}{number}"] = (model, w, l, drain, gate, source, parts.rail(model))
+    return table
+
+
+def unit(name, table):
+    """One drawn unit; a finger NAME/k takes its share of the device's width."""
+    device = name.split("/")[0]
+    model, w, l, *nets = table[device]
+    if "/" in name:
+        w = w / FINGERS[device]
+    return (name, model, w, l, *nets)
+
+
+def resolve(group, table):
+    """The group's units as (name, model, W, L, drain, gate, source, body)."""
+    apart = group[0] == "apart"
+    names = group[1] if apart else group
+    model, w, l = unit(next(name for name in names if name != "dummy"), table)[1:4]
+    rail = parts.rail(model)
+    units = [(name, model, w, l, rail, rail, rail, rail) if name == "dummy" else unit(name, table)
+             for name in names]
+    return ("apart", units) if apart else units
+
+
+def check_placed(table):
+    """Every device is drawn once, a fingered one as all of its fingers."""
+    drawn = [name for groups in ROWS for group in groups
+             for name in (group[1] if group[0] == "apart" else group) if name != "dummy"]
+    expected = [f"{name}/{number}" for name in table if name in FINGERS
+                for number in range(1, FINGERS[name] + 1)]
+    expected += [name for name in table if name not in FINGERS]
+    if sorted(drawn) != sorted(expected):
+        missing = sorted(set(expected) - set(drawn))
+        extra = sorted(set(drawn) - set(expected)) + sorted({name for name in drawn if drawn.count(name) > 1})
+        raise SystemExit(f"{CELL}: not drawn {missing}, unknown or repeated {extra}")
+
+
+def main(out_folder):
+    table = devices()
+    check_placed(table)
+    floor = parts.Floor(CELL, PORTS, PROBED)
+    print(f"{CELL}: {len(table)} devices")
+
+    for groups in ROWS:
+        resolved = [resolve(group, table) for group in groups]
+        floor.add(lambda canvas, base, row, resolved=resolved:
+                  parts.draw_row(canvas, resolved, 0.8, base, row))
+    canvas = floor.build()
+
+    path = Path(out_folder) / f"{CELL}.gds"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    canvas.write(path)
+    box = canvas.cell.dbbox()
+    print(f"{CELL}: {box.width():.2f} x {box.height():.2f} um written to {path}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds")

@@ -1,0 +1,178 @@
+"""Whole-channel runs of the command benches."""
+
+import math
+
+from watnel import measure, post, spice, trim
+
+SEARCH_VDD = 1.8
+SEARCH_TEMP = 27.0
+SEARCH_VINT = 0.55
+FULL_SCALE = 0.3
+
+# The channel powers up at the start of each run and the sensor steps at INPUT_STEP,
+# once the reference has settled (within 2 ms) and any power-up spike has ended.
+INPUT_STEP = 3e-3
+
+# A search run holds a single spike below about 170 Hz, whose rate bound is then
+# still below the target, so the bisection turns the right way.
+SEARCH_RUN = 12e-3
+FULL_SCALE_RUN = {True: 20e-3, False: 150e-3}
+MAX_STEP = {True: 20e-6, False: 50e-6}
+RUN_MARGIN = 1.5
+RUN_CAP = {True: 1.0, False: 5.0}
+BAND = {True: "high", False: "low"}
+
+
+class Trace:
+    """Time, spike output and supply of one run, with the input step."""
+
+    def __init__(self, columns, vdd, name):
+        self.columns = columns
+        self.time = columns["time"]
+        self.spike = columns["v(spike)"]
+        self.vdd = vdd
+        self.name = name
+        self.start = INPUT_STEP
+
+    def edges(self):
+        edges = measure.rising_edges(self.time, self.spike, self.vdd / 2)
+        return edges[edges > self.start]
+
+    def rate(self):
+        return measure.rate_hz(self.time, self.spike, self.vdd, self.start)
+
+    def width(self):
+        return measure.spike_width(self.time, self.spike, self.vdd, self.start)
+
+    def length(self):
+        return float(self.time[-1]) - self.start
+
+
+def transient(env, name, vint, offset, high_range, code, length, max_step, search=False, supply_current=False):
+    """Power up the channel in its fixture, step the input and run for length after the step.
+
+    With search set the run is made at the search conditions (27 C, 1.8 V) with
+    the corner's own models. Either way the log and the trace must show the
+    temperature and supply that were asked for.
+    """
+    vectors = "v(spike) v(vdd)" + " i(vsupply)" * supply_current
+    stop = float(f"{INPUT_STEP + length:.6g}")
+    override = f"alterparam vdd = {SEARCH_VDD}\nreset\noption temp={SEARCH_TEMP:g}\n" if search else ""
+    body = (
+        f".param vint = {vint}\n.param vin_offset = {offset}\n"
+        f".param range = {1 if high_range else 0}\n.param trim = {code}\n"
+        f".param input_step = {INPUT_STEP}\n"
+        f".include {spice.ROOT / 'cells/watnel.spice'}\n"
+        f".include {spice.ROOT / 'benches/channel_fixture.spice'}\n"
+        ".options abstol=1e-14 method=gear\n"
+        ".control\nset wr_singlescale\nset wr_vecnames\n"
+        f"save {vectors}\n{override}"
+        f"tran 1u {stop:.6g} 0 {max_step:.6g}\n"
+        f"wrdata {name}.txt {vectors}\n.endc\n")
+    log = spice.run(env["folder"], name, body, env)
+    vdd, temp = (SEARCH_VDD, SEARCH_TEMP) if search else (env["vdd"], env["temp"])
+    spice.check_conditions(log, name, temp)
+    columns = post.read_columns(env["folder"], f"{name}.txt", vectors.lower().split())
+    if float(columns["time"][-1]) < stop * (1 - 1e-6):
+        raise spice.SimulationError(f"{name}: the run stops at {columns['time'][-1]:g} s")
+    if abs(float(columns["v(vdd)"][-1]) - vdd) > 1e-6:
+        raise spice.SimulationError(f"{name}: the supply ends at {columns['v(vdd)'][-1]:g} V, not {vdd:g} V")
+    return Trace(columns, vdd, name)
+
+
+def search_code(env):
+    """Search the trim code at 27 C, 1.8 V and VINT = 0.55 V, high range at full scale."""
+
+    def rate_at(code):
+        trace = transient(env, f"search_code{code}", SEARCH_VINT, FULL_SCALE, True, code,
+                          SEARCH_RUN, MAX_STEP[True], search=True)
+        return trace.rate()
+
+    def report(code, rate):
+        print(f"search: code {code} gives {rate:.2f} Hz", flush=True)
+
+    code, rates = trim.search(rate_at, report=report)
+    print(f"search: code {code} kept after {len(rates)} simulations", flush=True)
+    return code, rates
+
+
+def net_currents(env, name, code, points):
+    """Net membrane current at each (vint, offset, high_range) point, in A.
+
+    Bias, shaper and membrane run an operating point at the corner's supply and
+    temperature, with the membrane held at VDD/2 and its reset off. The other
+    bias lines are loaded by copies of their client diodes.
+    """
+    vdd = env["vdd"]
+    bits = [(code >> bit) & 1 for bit in range(5)]
+    lines = [
+        "Vsupply vdd 0 {vdd}",
+        f"Vintercept vint 0 {SEARCH_VINT}",
+        f"Vsensor sensor 0 {SEARCH_VINT + FULL_SCALE}",
+        "Rsensor sensor vin 100k",
+        "Vrange range 0 {vdd}",
+        *(f"Vtrim{bit} trim{bit} 0 {{vdd*{bits[bit]}}}" for bit in range(5)),
+        "Xbias vdd 0 range trim4 trim3 trim2 trim1 trim0 ib_tail ib_leak ib_schmitt ib_oneshot watnel_bias",
+        "Xshaper vdd 0 vin vint ib_tail range imem watnel_shaper",
+        "Xmembrane vdd 0 imem ib_leak reset vmem watnel_membrane",
+        "Vreset reset 0 0",
+        "XMSCHMITT ib_schmitt ib_schmitt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "XMONESHOT ib_oneshot ib_oneshot 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "Vhold vmem 0 {vdd/2}",
+        ".options abstol=1e-14",
+        ".control",
+    ]
+    for index, (vint, offset, high_range) in enumerate(points):
+        lines += [
+            f"alter vintercept dc = {vint}",
+            f"alter vsensor dc = {vint + offset:.6g}",
+            f"alter vrange dc = {vdd if high_range else 0}",
+            "op",
+            "let inet = i(vhold)",
+            f"echo inet_{index} = $&inet {'>' if index == 0 else '>>'} {name}.txt",
+        ]
+    lines.append(".endc")
+    log = spice.run(env["folder"], name, "\n".join(lines), env)
+    spice.check_conditions(log, name, env["temp"])
+    values = post.read_values(env["folder"] / f"{name}.txt")
+    try:
+        currents = [values[f"inet_{index}"] for index in range(len(points))]
+    except KeyError as error:
+        raise spice.SimulationError(f"{name}: no value for {error}") from error
+    if not all(math.isfinite(current) for current in currents):
+        raise spice.SimulationError(f"{name}: a current is not a number")
+    return currents
+
+
+def full_scale(env, code, vint, high_range):
+    """Full-scale run at the corner, with its rate, interval and spike width."""
+    trace = transient(env, f"full_{BAND[high_range]}", vint, FULL_SCALE, high_range, code,
+                      FULL_SCALE_RUN[high_range], MAX_STEP[high_range])
+    rate = trace.rate()
+    if not rate > 0:
+        raise measure.MeasurementError(f"no spike at full scale in the {BAND[high_range]} range")
+    return trace, rate, trace.width()
+
+
+def sized_run(env, name, vint, offset, high_range, code, charge, width):
+    """Run at an input below full scale, sized for its predicted charge time.
+
+    A run that still holds fewer than three spikes is repeated once, longer, as
+    long as it is shorter than the cap.
+    """
+    cap = RUN_CAP[high_range]
+    length = measure.run_length(charge, width, RUN_MARGIN, cap)
+    trace = transient(env, name, vint, offset, high_range, code, length, MAX_STEP[high_range])
+    if trace.edges().size < 3 and length < cap:
+        longer = measure.longer_run(trace.edges(), trace.start, width, length, RUN_MARGIN, cap)
+        print(f"{name}: {trace.edges().size} spikes in {length * 1e3:.4g} ms, run again for {longer * 1e3:.4g} ms",
+              flush=True)
+        trace = transient(env, f"{name}_longer", vint, offset, high_range, code, longer, MAX_STEP[high_range])
+    return trace
+
+
+def charge_times(interval, width, currents, full_scale_current):
+    """Predicted charge time at each current, from the full-scale interval and width."""
+    if not full_scale_current > 0:
+        raise measure.MeasurementError("no net membrane current at full scale")
+    return [measure.predicted_charge(interval, width, current / full_scale_current) for current in currents]
