@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/watnel.toml
 
-.PHONY: all test unit signoff tuning schmitt-thresholds shaper-headroom layout layout-png clean
+.PHONY: all test unit signoff tuning schmitt-thresholds shaper-headroom power-steps range-mismatch crossings layout layout-png clean
 
 all: test
 
@@ -20,7 +20,7 @@ test: unit signoff
 unit: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(DEPS)
+signoff: $(DEPS) layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -41,6 +41,40 @@ shaper-headroom: $(DEPS)
 	$(SIM) headroom --corner typical --at vdd=1.62 --at vint=0.3,0.8
 	$(SIM) headroom --corner slow_cold --at vdd=1.62 --at vint=0.3,0.8
 	$(SIM) headroom --corner fast_hot --at vdd=1.62 --at vint=0.3,0.8
+
+# power at full scale with its usual maximum step (10 us), 5 us and 2 us, for the
+# mid-ramp current of every period (the latch race check)
+power-steps: $(DEPS) layout
+	$(SIM) power --corner typical || echo "power: a row is missed, see above"
+	$(SIM) power --corner typical --at max_step_us=5 || echo "power: a row is missed, see above"
+	$(SIM) power --corner typical --at max_step_us=2 || echo "power: a row is missed, see above"
+
+# spread of the range current ratio over 30 fixed-seed mismatch samples, typical
+range-mismatch: $(DEPS) layout
+	$(SIM) range_mirror --corner typical --samples 30
+
+# crossings outside CI: each block's shortest bench once at each crossing
+# corner of crossings/watnel.toml, rates at the searched code; every log is
+# kept in build/crossings and the results are recorded in doc/crossings.md
+CROSS := signoff sim crossings/watnel.toml
+CROSS_CORNERS := ss_cold_high_supply ff_hot_low_supply ss_passives_low ff_passives_high ff_cold_low_supply
+crossings: $(DEPS) layout
+	@mkdir -p build/crossings
+	@for corner in $(CROSS_CORNERS); do \
+	  for bench in startup schmitt; do \
+	    echo "== $$bench at $$corner"; \
+	    $(CROSS) $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+	    echo "exit $$?" >> build/crossings/$$bench.$$corner.log; tail -n 4 build/crossings/$$bench.$$corner.log; \
+	  done; \
+	  for bench in headroom rate; do \
+	    echo "== $$bench at $$corner"; \
+	    $(CROSS) $$bench --corner $$corner --at vint=0.3,0.8 > build/crossings/$$bench.$$corner.log 2>&1; \
+	    echo "exit $$?" >> build/crossings/$$bench.$$corner.log; tail -n 8 build/crossings/$$bench.$$corner.log; \
+	  done; \
+	  echo "== intercept at $$corner"; \
+	  $(CROSS) intercept --corner $$corner --samples 0 --at vint=0.3,0.8 > build/crossings/intercept.$$corner.log 2>&1; \
+	  echo "exit $$?" >> build/crossings/intercept.$$corner.log; tail -n 4 build/crossings/intercept.$$corner.log; \
+	done
 
 # draw every block that has a drawing script into build/gds
 layout:

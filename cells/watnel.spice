@@ -8,10 +8,11 @@ xmembrane VDD VSS imem ib_leak reset vmem watnel_membrane
 xschmitt VDD VSS vmem ib_schmitt fire watnel_schmitt
 xoneshot VDD VSS fire ib_oneshot reset SPIKE watnel_oneshot
 
-* estimated wire loads
+* estimated wire loads of the blocks not drawn yet
 * The bias lines run across the channel, and vmem, reset and fire span the
 * membrane capacitor. These are removed once the channel is drawn and extracted.
-Cw_ib_tail ib_tail VSS 20f
+* ib_tail runs only between the drawn bias block and the drawn shaper, whose
+* extracted layouts carry its metal, so it has no estimate here.
 Cw_ib_leak ib_leak VSS 20f
 Cw_ib_schmitt ib_schmitt VSS 20f
 Cw_ib_oneshot ib_oneshot VSS 20f

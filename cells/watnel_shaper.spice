@@ -77,7 +77,8 @@ XMKB cmid cmid vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 
 * high-range output, ten units under a cascode
 * Both outputs are whole bank units, so the ranges differ by exactly ten. The cascodes hold
-* the outputs' drains near dref, so the division does not move with the supply. Each
+* the outputs' drains near dref, so the division does not move with the supply. They run
+* at the same current density, so both output drains sit at the same voltage. Each
 * cascode's gate is switched between cbias and ground by range.
 XMNH1 outh dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ a quarter of the excess in all, 1.9 nA at full scale
 XMNH2 outh dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ output unit
@@ -89,11 +90,11 @@ XMNH7 outh dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 
 XMNH8 outh dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ output unit
 XMNH9 outh dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ output unit
 XMNH10 outh dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ output unit
-XMCH imem gate_high outh vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ cascode and switch, as small as XMCL: little leakage when off
+XMCH imem gate_high outh vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ long: 1 pA off in the low range
 
 * low-range output, one unit under a cascode
 XMNL outl dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ a fortieth of the excess
-XMCL imem gate_low outl vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ cascode and switch
+XMCL imem gate_low outl vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ a tenth of XMCH's W/L: outl sits at outh's voltage
 
 * cascode gate drivers
 XMRP range_n range vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ L=0.5: low idle leakage

@@ -2,12 +2,17 @@ Design review
 =============
 
 The channel plan was reviewed before design by readers who saw only the
-specification and the plan. A second reading of the plan and the
-specification added cases S1 to S3. The table keeps each failing case, its
-severity, the fix or the reason for none, and the test or run that covers it.
-Figures are from schematic simulations at trim code 13 unless a row says
-otherwise. Runs named ``signoff`` are ``signoff run signoff/watnel.toml``; the
-``make`` targets are described in the README.
+specification and the plan (R1 to R9). A second reading of the plan and the
+specification added S1 to S3, and a reading of the first cut with the revised
+plan added T1 to T7. The spread shaper was then proposed and given with the
+specification and the plan to one more reader, who worked cases against it at
+the worst corners (V1 to V5). The crossings and the finer time step found C1
+and C2. The table keeps each failing case, its severity, the fix or the reason
+for none, and the test or run that covers it. Figures come from schematic
+simulations unless a row names the extracted core (the bias block and the
+shaper drawn and extracted, the other blocks from their schematics). Runs named
+``signoff`` are ``signoff run`` on the configuration named, ``signoff/watnel.toml``
+when none is; the ``make`` targets are described in the README.
 
 .. list-table::
    :header-rows: 1
@@ -23,20 +28,22 @@ otherwise. Runs named ``signoff`` are ``signoff run signoff/watnel.toml``; the
        spent before any process spread.
      - Risks rate_fs_high and rate_fs_low.
      - 375 Hz is the target at code 13. C_m is sized from the measured upper
-       threshold (0.961 V at typical) to four 1.22 pF MIM units, and the spike
-       width is about 10% of the period (262 us).
-     - The rate bench reads 379 and 372 Hz at typical and code 13 (VINT 0.3 and
-       0.8 V). Not covered yet: the searched code, because the trim search is
-       not built.
+       threshold (0.961 V at typical) to four 1.06 pF MIM units, and the spike
+       width is about 10% of the period.
+     - The rate bench prints the searched code, 14 at typical (extracted
+       core), within 13 plus or minus two.
    * - R2
      - A 4-bit trim could not reach the current that high resistors and high
        MIM need, and a plain binary search ends up to a whole step off.
      - Blocks rate_fs_low at a required crossing.
      - The bias block has a 5-bit trim of 0.61 to 1.54 times nominal in 3%
-       steps, built from repeated units (0.614 at code 0, 1.533 at code 31,
-       monotonic, smallest step 2.0% at typical).
-     - Not covered yet: the search with both neighbouring codes, its codes at
-       slow_cold and fast_hot, and its test on a known rate table.
+       steps, built from repeated units. The search bisects for the first code
+       at or above 375 Hz, then simulates both neighbours and keeps the nearer,
+       in at most eight simulations.
+     - The rate bench prints code 28 at slow_cold and 4 at
+       fast_hot, inside 1 to 30. ``tests/test_trim.py`` drives the search with
+       known monotonic rate tables, both ends of the code range, targets beyond
+       it, ties and a falling table.
    * - R3
      - A six-transistor Schmitt trigger's upper threshold moves with VDD by 0.4
        to 1 times the supply step.
@@ -56,10 +63,10 @@ otherwise. Runs named ``signoff`` are ``signoff run signoff/watnel.toml``; the
      - A pair sized to steer over the whole 300 mV by overdrive runs out of
        headroom at ss, 0 C, 1.62 V and VINT = 0.8 V.
      - Blocks rate_fs_high and range_ratio at slow_cold.
-     - The pair is pfet_01v8_lvt W=8 L=2 in its own n-well tied to the tail,
-       near weak inversion, and steers fully about 150 mV above the intercept.
-     - ``make shaper-headroom``: V_SG 0.453 V, tail V_DS 0.367 V, full-scale
-       imem 1.63 nA. The rate rows at VINT = 0.8 V.
+     - The pair is a well-input pair, which steers through the body effect
+       with its gates one V_GS below VINT, so it needs no overdrive.
+     - ``make shaper-headroom`` (doc/sweeps.md): at slow_cold, 1.62 V and
+       VINT = 0.8 V the tail source keeps 0.63 V. The rate rows at VINT = 0.8 V.
    * - R6
      - Model parameters taken at another trim code than the channel's.
      - Blocks model_agreement.
@@ -73,11 +80,11 @@ otherwise. Runs named ``signoff`` are ``signoff run signoff/watnel.toml``; the
      - settle_ms is judged against the currents of an operating-point run with
        ``.nodeset``, over runs of 10 ms after the ramp, and is the run length
        when a current never enters the band. All four bias outputs are judged.
-       With the start-up sense gate tied to VDD the reference started from
-       leakage alone 2.2 to 3.3 ms after the ramp at typical.
-     - The startup bench (0.21 to 0.89 ms over the three corners) and
-       ``tests/test_measure.py`` with a trace stuck at zero. Not covered yet:
-       the planted start-up fault.
+     - The startup bench on the extracted bias block, and
+       ``tests/test_measure.py`` with a trace stuck at zero. The planted
+       start-up fault in ``signoff run signoff/watnel_bias.toml`` is caught at
+       typical (7.11 ms) and slow_cold (10 ms), and not at fast_hot, where
+       leakage starts the loop within 0.42 ms (doc/failures.md).
    * - R8
      - The leak-wiring fault is absorbed by the trim in the high range, and
        opposite bias directions kill the channel and void the run.
@@ -104,26 +111,149 @@ otherwise. Runs named ``signoff`` are ``signoff run signoff/watnel.toml``; the
        extracted top level.
      - Not built yet (pending rows layout-channel and extracted-rate).
    * - S2
-     - rising passes an on/off channel, and the planned curve is flat over much
-       of its range. At typical the high range reads 216, 332, 365, 374 and
-       377 Hz at 60 to 300 mV, and the low range rises by 0.3% of full scale
-       from 240 to 300 mV.
+     - rising passes an on/off channel, and the first cut's curve was flat over
+       much of its range (216, 332, 365, 374 and 377 Hz at 60 to 300 mV).
      - Risks the decoder's use of the upper input range.
      - The project row tuning_step requires each step to rise by at least 5%
-       of full scale in both ranges. Spreading the steering is not built yet,
-       and no cheap way was found on paper. Three pairs with width-ratio
-       offsets of plus and minus n U_T ln 8 (about 75 mV) still give top steps
-       of only 3.2% and 0.6% of the tail current, because a useful outer offset
-       near 200 mV needs a width ratio near 260. Source degeneration by a
-       diode needs one more V_SG, which the R5 headroom at VINT = 0.8 V does
-       not have. These figures are hand calculations, not simulations.
-     - tuning_step in ``signoff``: still open, listed in signoff/pending.
+       of full scale in both ranges. The shaper is now a well-input pair (T1).
+     - tuning_step in ``signoff`` at every corner and both VINT ends.
    * - S3
      - A trim search run at each row's VINT retrims one die twice and hides the
        rate's dependence on VINT.
      - Risks rate_fs_low at VINT = 0.8 V.
-     - Every trim search will run at one fixed VINT, and that code serves both
-       intercepts. At typical and code 13 the rate falls by 2.1% (high) and
-       3.2% (low) from VINT = 0.3 to 0.8 V, which the rate budget must carry.
-     - Not built yet (pending row trim-search); the rate rows at both VINT
-       ends.
+     - Every trim search runs at VINT = 0.55 V, 27 C and 1.8 V, and that code
+       serves both intercepts and every supply and temperature of the corner.
+     - The rate rows at both VINT ends, and the project row fs_current_vint.
+   * - T1
+     - The gate-driven pair was fully steered about 150 mV above the
+       intercept, so the top steps rose by 0.15 to 0.48% of full scale.
+     - The decoder's use of the input range; tuning_step.
+     - A pfet_01v8_lvt well-input pair (four W=8 L=16 halves in separate
+       n-wells on VIN and VINT) on a 10 nA tail, with its gates on a follower
+       from VINT. At full scale the VINT side carries 85 to 86% of the tail at
+       typical.
+     - tuning_step in ``signoff`` at every corner with VINT = 0.3 and 0.8 V
+       (smallest step 12.7% of full scale, 13.7% at
+       typical).
+   * - T2
+     - The ramp was emptied from set_n, which moves first on a clear, so the
+       latch could be left at its midpoint (0.69 and 0.68 V for 2.4 ms, 2.5 uA
+       drawn).
+     - Risks power_high_fs and energy_per_spike.
+     - The ramp's discharge switch follows a high-threshold buffer of set_b,
+       the node that moves last on a clear, and set_n is a high-threshold
+       stage too, so the reset starts only once the latch has flipped.
+     - ``make power-steps``: every one of ten periods draws 108.2 nA mid-ramp
+       with 10, 5 and 2 us maximum steps (doc/failures.md). The power bench
+       prints every period's current in CI.
+   * - T3
+     - The range ratio read 8.38 at fast_hot, under 5% from its floor.
+     - Risks range_ratio.
+     - RANGE selects the shaper's output (ten units against one, cascoded at
+       equal current density), and the pair's tail is the same in both
+       ranges.
+     - The project row range_ratio_centred (at least 8.8) at every corner,
+       both supply ends and both VINT ends.
+   * - T4
+     - A slope at the intercept four times lower would have turned the first
+       cut's 4.15 mV into 16 to 19 mV, and the largest samples would have left
+       the ±60 mV sweep.
+     - Blocks intercept_sigma.
+     - The pair has 256 um2 of gate per side and the load 160 um2 per device,
+       and the intercept bench sweeps from −100 to +150 mV around VINT.
+     - intercept_sigma at both VINT ends, 4.47 and 4.68 mV in ``signoff``
+       and 4.14 and 4.34 mV on the extracted shaper alone in
+       ``signoff/watnel_shaper.toml``.
+   * - T5
+     - The spread shaper's charge time at 60 mV is several times the
+       full-scale one, so a fixed run holds one spike and reads 0.
+     - Blocks function_typical and function_corners.
+     - Each run at a low input is sized from the charge time predicted by the
+       net membrane current there (the first charge plus two intervals, with
+       a margin of 1.5), and a run with fewer than three spikes is repeated
+       once, longer.
+     - The tuning bench at every corner; ``tests/test_benches.py`` for the run
+       sizing.
+   * - T6
+     - The spread pair's full-scale current moved by about 12% between the
+       VINT ends, enough to push the extracted rate over 408 Hz at VINT = 0.3 V.
+     - Risks rate_fs_high_extracted and rate_fs_low.
+     - The pair's gates follow VINT through an nfet_01v8_lvt follower, so the
+       well-to-source bias is alike at both ends (6.5% from VINT = 0.55 V to
+       either end with fixed gates, 2.1 to 2.6% with the follower).
+     - The project row fs_current_vint (at most 3%) at every corner; the rate
+       rows at both VINT ends.
+   * - T7
+     - Once drawn, the bias block is simulated from its layout, so a fault
+       patched into the schematic alone never runs, and the start-up bench's
+       .nodeset needs labelled nets.
+     - Blocks the faults check.
+     - The start-up fault patches the schematic and the drawing script alike,
+       with ``make layout`` as its build, and ngate and pgate are labelled in
+       the top cell.
+     - ``signoff run signoff/watnel_bias.toml``: LVS matches the patched copy,
+       and reference_settling catches it at typical and slow_cold, not at
+       fast_hot (R7).
+   * - V1
+     - The range ratio had no margin at fast_hot and 1.62 V (8.60 in the
+       reviewed version), and the lone low-range unit adds about 4% of
+       mismatch to the ratio of each die.
+     - Risks range_ratio.
+     - Cascodes on both outputs and equal current density in them raised the
+       current ratio to 9.83 to 9.91 over the corners. The low-range unit was
+       not enlarged, because every bank and output unit would have to grow
+       with it to keep the ratio exact. The spread was measured instead.
+     - range_ratio_centred in ``signoff``; ``make range-mismatch`` (doc/sweeps.md):
+       current ratio RANGE_MISMATCH over 30 samples at typical.
+   * - V2
+     - VIN and VINT drive n-wells and are no longer gate loads only. VIN
+       sources up to 20.5 nA at VIN = 0 V through the forward-biased VIN wells,
+       and VINT draws under 10 pA.
+     - Loads the sensor; changes the pin table.
+     - No change. 20.5 nA drops 2 mV in the sensor's 100 kohm, far below the
+       intercept, where the channel is silent. The pin table states the loads.
+     - The silent bench (VIN = VINT − 50 mV) in ``signoff``; the README's pin
+       table.
+   * - V3
+     - At ff, 0 C, code 0 and VINT = 0.3 V a pair device kept 90 mV, under the
+       100 mV headroom rule, at a point that no CI corner runs.
+     - Costs headroom margin off the CI corners.
+     - No change; the case is run as a crossing.
+     - ``make crossings`` at ff_cold_low_supply (doc/crossings.md).
+   * - V4
+     - A stale one-shot copy outside the cells was read as the current design.
+     - Review hygiene.
+     - The only one-shot is ``cells/watnel_oneshot.spice``.
+     - None needed.
+   * - V5
+     - The benches still instantiated the shaper without its RANGE port.
+     - Would void every run.
+     - Every deck and command bench instantiates the seven-port shaper.
+     - Every bench in ``signoff``.
+   * - C1
+     - With a 20 us maximum step at ff, 70 C and 1.62 V, gear integration
+       flipped the set latch 0.6 us into a spike, so one spike read as two and
+       the high range read 502 Hz against 427 Hz. Every row still passed.
+     - Hid a wrong rate behind passing rows.
+     - The high-range runs use a 10 us step, which agrees with a 0.5 us run
+       within 0.3%.
+     - The project row spike_pulse (the shortest pulse on SPIKE in the
+       full-scale runs at least 50 us) at every corner, both supply ends and
+       both VINT ends.
+   * - C2
+     - With the finer step the range ratio read 8.76 at fast_hot and 1.98 V.
+       The low-range cascode ran at a tenth of the high one's current density,
+       so its output sat 80 mV higher and its unit gave 1.3% more current.
+     - Missed range_ratio_centred.
+     - The high-range cascode is W=2 L=8 and the low-range one W=0.42 L=16,
+       a tenth of its W/L, and the off cascode leaks 1 pA.
+     - range_ratio_centred in ``signoff`` at every corner.
+
+The reader of the spread shaper also worked these cases, which held: tuning
+steps of at least 13% of full scale in both ranges, silence below the
+intercept at every corner, an intercept sigma of 4.1 to 4.9 mV, power of about
+208 nW, a jitter estimate of 0.061 to 0.18%, under 1.2 pA from the parasitic
+PNP of the well-input devices, and the follower's gate bias settling in
+0.13 ms. The reader also saw, with mismatch at fast_hot and 1.62 V and a 2 us
+step, one sample that fired twice 0.29 ms apart at the start of its run. That
+case has not been rerun on the current design.

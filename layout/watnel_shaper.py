@@ -29,9 +29,9 @@ XMNC    nfet_lvt  20    8    dref       din        vss    vss
 XMPK    pfet_lvt  1     20   cbias      ib_tail    vdd    vdd
 XMKA    nfet      2     4    cbias      cbias      cmid   vss
 XMKB    nfet      2     4    cmid       cmid       vss    vss
-XMCH    nfet      2     4    imem       gate_high  outh   vss
+XMCH    nfet      2     8    imem       gate_high  outh   vss
 XMNL    nfet      2     4    outl       dref       vss    vss
-XMCL    nfet      2     4    imem       gate_low   outl   vss
+XMCL    nfet      0.42  16   imem       gate_low   outl   vss
 XMRP    pfet      0.42  0.5  range_n    range      vdd    vdd
 XMRN    nfet      0.42  0.5  range_n    range      vss    vss
 XMHP    pfet_lvt  0.42  1    gate_high  range_n    cbias  vdd

@@ -18,20 +18,27 @@ def trace_of(time, spike, vdd=1.8, current=None):
 # rate
 
 def test_rate_figures():
-    values = rate.figures(375.0, 41.0, [2.02e-9, 2.0e-9, 1.94e-9])
+    values = rate.figures(375.0, 41.0, [2.02e-9, 2.0e-9, 1.94e-9], [260e-6, 0.6e-6, 262e-6])
     assert values["range_ratio"] == pytest.approx(375.0 / 41.0)
+    assert values["shortest_spike_us"] == pytest.approx(0.6)
+    assert values["longest_spike_us"] == pytest.approx(262.0)
     assert values["fs_current_low_vint_pct"] == pytest.approx(1.0)
     assert values["fs_current_high_vint_pct"] == pytest.approx(-3.0)
     assert values["fs_current_vint_pct"] == pytest.approx(3.0)
 
 
 def test_dead_low_range_gives_a_failing_ratio():
-    assert rate.figures(375.0, 0.0, [2e-9, 2e-9, 2e-9])["range_ratio"] == 0.0
+    assert rate.figures(375.0, 0.0, [2e-9, 2e-9, 2e-9], [260e-6])["range_ratio"] == 0.0
 
 
 def test_rate_figures_without_current_fail():
     with pytest.raises(measure.MeasurementError):
-        rate.figures(375.0, 41.0, [2e-9, -1e-10, 2e-9])
+        rate.figures(375.0, 41.0, [2e-9, -1e-10, 2e-9], [260e-6])
+
+
+def test_rate_figures_without_spikes_fail():
+    with pytest.raises(ValueError):
+        rate.figures(375.0, 41.0, [2e-9, 2e-9, 2e-9], [])
 
 
 # silent

@@ -209,6 +209,17 @@ def test_spike_width_ignores_a_pulse_cut_by_the_run_end():
     assert measure.spike_width(time, spike, 1.8) == pytest.approx(270e-6, rel=1e-2)
 
 
+def test_spike_widths_show_a_split_spike():
+    time, spike = spike_train(375.0, 270e-6, 3, step=0.1e-6)
+    # drop the second spike for 2 us, 1.6 us after its edge starts (1.1 us above VDD/2)
+    second = 1e-3 + 1 / 375.0
+    spike[(time > second + 1.6e-6) & (time < second + 3.6e-6)] = 0.0
+    widths = measure.spike_widths(time, spike, 1.8)
+    assert widths.size == 4
+    assert widths.min() == pytest.approx(1.1e-6, abs=0.2e-6)
+    assert widths.max() == pytest.approx(270e-6, rel=1e-2)
+
+
 def test_spike_width_without_a_whole_spike_fails():
     time = np.linspace(0, 10e-3, 1001)
     with pytest.raises(measure.MeasurementError):

@@ -17,7 +17,9 @@ INPUT_STEP = 3e-3
 # still below the target, so the bisection turns the right way.
 SEARCH_RUN = 12e-3
 FULL_SCALE_RUN = {True: 20e-3, False: 150e-3}
-MAX_STEP = {True: 20e-6, False: 50e-6}
+# A 20 us step let gear integration flip a set latch at ff, 70 C and 1.62 V, so that one
+# spike read as two; at 10 us the high-range periods agree with a 0.5 us run within 0.3%.
+MAX_STEP = {True: 10e-6, False: 50e-6}
 RUN_MARGIN = 1.5
 RUN_CAP = {True: 1.0, False: 5.0}
 BAND = {True: "high", False: "low"}
@@ -43,6 +45,9 @@ class Trace:
 
     def width(self):
         return measure.spike_width(self.time, self.spike, self.vdd, self.start)
+
+    def widths(self):
+        return measure.spike_widths(self.time, self.spike, self.vdd, self.start)
 
     def length(self):
         return float(self.time[-1]) - self.start

@@ -14,38 +14,51 @@ HOLD_OHMS = 1e6
 HOLD_VOLTS = 0.5
 
 
-def find_input(env, vint, code):
-    """Bisect the low-range input for 40 Hz, with a bounded number of runs.
+def choose_range(env, vint, code):
+    """The range whose full scale reaches 40 Hz, the low one where it does.
+
+    Where the low range's full scale lies below 40 Hz (slow and cold at the
+    low supply), 40 Hz is taken in the high range, near its intercept.
+    Returns (high, full-scale rate, spike width).
+    """
+    for high in (False, True):
+        _, rate_full, width = channel.full_scale(env, code, vint, high)
+        name = "high" if high else "low"
+        print(f"jitter: {name} range full scale {rate_full:.2f} Hz", flush=True)
+        if rate_full >= TARGET_HZ:
+            return high, rate_full, width
+    raise measure.MeasurementError(f"neither range reaches {TARGET_HZ:.0f} Hz at full scale")
+
+
+def find_input(env, vint, code, high, rate_full, width):
+    """Bisect the input for 40 Hz in one range, with a bounded number of runs.
 
     Each run is sized from the charge time predicted by the net membrane
     current at its input, interpolated on a grid of operating points.
     """
-    _, rate_full, width = channel.full_scale(env, code, vint, False)
-    if rate_full < TARGET_HZ:
-        raise measure.MeasurementError(f"low range reaches only {rate_full:.1f} Hz at full scale")
-    points = [(vint, input_mv / 1000, False) for input_mv in CURRENT_GRID_MV]
+    points = [(vint, input_mv / 1000, high) for input_mv in CURRENT_GRID_MV]
     currents = channel.net_currents(env, "jitter_current", code, points)
     grid = np.array(CURRENT_GRID_MV) / 1000
 
     def rate(name, offset):
         current = float(np.interp(offset, grid, currents))
         charge = channel.charge_times(1 / rate_full, width, [current], currents[-1])[0]
-        return channel.sized_run(env, name, vint, offset, False, code, charge, width).rate()
+        return channel.sized_run(env, name, vint, offset, high, code, charge, width).rate()
 
-    low, high = 0.0, channel.FULL_SCALE
+    below, above = 0.0, channel.FULL_SCALE
     for step in range(SEARCH_STEPS):
-        middle = (low + high) / 2
+        middle = (below + above) / 2
         value = rate(f"jitter_step{step}", middle)
         print(f"jitter: step {step}, {middle * 1e3:.1f} mV gives {value:.2f} Hz", flush=True)
         if value < TARGET_HZ:
-            low = middle
+            below = middle
         else:
-            high = middle
-    offset = (low + high) / 2
+            above = middle
+    offset = (below + above) / 2
     return offset, rate("jitter_rate", offset)
 
 
-def noise_body(vint, offset, code):
+def noise_body(vint, offset, code, high=False):
     bits = [(code >> bit) & 1 for bit in range(5)]
     trims = "\n".join(f"Vtrim{bit} trim{bit} 0 {{vdd*{bits[bit]}}}" for bit in range(5))
     return f"""
@@ -53,7 +66,7 @@ Vsupply vdd 0 {{vdd}}
 Vintercept vint 0 {vint}
 Vsensor sensor 0 dc {vint + offset} ac 1
 Rsensor sensor vin 100k
-Vrange range 0 0
+Vrange range 0 {{vdd*{int(high)}}}
 {trims}
 Xbias vdd 0 range trim4 trim3 trim2 trim1 trim0 ib_tail ib_leak ib_schmitt ib_oneshot watnel_bias
 Xshaper vdd 0 vin vint ib_tail range imem watnel_shaper
@@ -98,8 +111,9 @@ def main():
         vint = env["vint"]
         code, _ = channel.search_code(env)
         print(f"trim_code = {code}", flush=True)
-        offset, rate = find_input(env, vint, code)
-        log = spice.run(env["folder"], "jitter_noise", noise_body(vint, offset, code), env)
+        high, rate_full, width = choose_range(env, vint, code)
+        offset, rate = find_input(env, vint, code, high, rate_full, width)
+        log = spice.run(env["folder"], "jitter_noise", noise_body(vint, offset, code, high), env)
         spice.check_conditions(log, "jitter_noise", env["temp"])
         net = abs(post.read_values(env["folder"] / "jitter_op.txt")["inet"])
         noise = measure.read_trace(env["folder"] / "jitter_noise.txt")
@@ -109,6 +123,7 @@ def main():
     except (measure.MeasurementError, spice.SimulationError, trim.TrimError, KeyError) as error:
         print(f"jitter: {error}", file=sys.stderr)
         return 1
+    print(f"jitter_range_high = {int(high)}")
     print(f"jitter_input_mv = {offset * 1e3:.4g}")
     print(f"jitter_rate_hz = {rate:.6g}")
     print(f"jitter_net_current_na = {net * 1e9:.6g}")

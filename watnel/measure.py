@@ -84,8 +84,8 @@ def rate_hz(time, spike, vdd, start=None):
     return (edges.size - 2) / (edges[-1] - edges[1])
 
 
-def spike_width(time, spike, vdd, start=None):
-    """Median time that the spike output spends above VDD/2, over whole pulses after start."""
+def spike_widths(time, spike, vdd, start=None):
+    """Time that the spike output spends above VDD/2 in each whole pulse after start."""
     start = float(time[0]) if start is None else start
     up = rising_edges(time, spike, vdd / 2)
     down = crossings(time, spike, vdd / 2, rising=False)
@@ -96,7 +96,12 @@ def spike_width(time, spike, vdd, start=None):
             widths.append(after[0] - edge)
     if not widths:
         raise MeasurementError("no whole spike to measure its width")
-    return float(np.median(widths))
+    return np.array(widths)
+
+
+def spike_width(time, spike, vdd, start=None):
+    """Median width of the whole pulses after start."""
+    return float(np.median(spike_widths(time, spike, vdd, start)))
 
 
 def spike_count(time, spike, vdd, start=None, stop=None):

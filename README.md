@@ -1,6 +1,6 @@
 # Watnel
 
-Watnel is a leaky integrate-and-fire afferent channel for the tactile front end of a prosthetic-hand controller chip, built in SKY130 from sky130_fd_pr devices. It turns the voltage of one mechanoreceptor (VIN) into digital spikes (SPIKE). The channel stays silent while VIN is below the intercept set on VINT (0.3 to 0.8 V) and fires at a rate that rises with VIN − VINT up to full scale, 300 mV above the intercept. RANGE selects the high range (375 Hz at full scale) or the low range (a tenth of the current), and TRIM4..TRIM0 trim every bias current once per die. An intercept-shaping stage, a PMOS differential pair with a rectifying load, passes current to the membrane only above the intercept. The whole channel runs the high range at full scale on about 200 nW.
+Watnel is a leaky integrate-and-fire afferent channel for the tactile front end of a prosthetic-hand controller chip, built in SKY130 from sky130_fd_pr devices. It turns the voltage of one mechanoreceptor (VIN) into digital spikes (SPIKE). The channel stays silent while VIN is below the intercept set on VINT (0.3 to 0.8 V) and fires at a rate that rises with VIN − VINT up to full scale, 300 mV above the intercept. RANGE selects the high range (375 Hz at full scale) or the low range (a tenth of the membrane current), and TRIM4..TRIM0 trim every bias current once per die. The intercept-shaping stage is a well-input PMOS pair that steers its tail through the body effect over the whole 300 mV, with a rectifying load that passes current to the membrane only above the intercept. The whole channel runs the high range at full scale on about 196 nW.
 
 ```
                      RANGE   TRIM4..TRIM0
@@ -15,44 +15,49 @@ Watnel is a leaky integrate-and-fire afferent channel for the tactile front end 
  VIN --100 kohm--> +--------+  imem  +----------+ vmem +---------+ fire +---------+
                    | shaper |------->| membrane |----->| schmitt |----->| oneshot |--> SPIKE
  VINT -----------> +--------+        +----------+      +---------+      +----+----+
-                                          ^                                  |
+     RANGE ------------^                  ^                                  |
                                           +-------------- reset -------------+
 ```
 
 ## Results
 
-Every figure below comes from the schematic netlists (junction areas and estimated wire loads, no layout yet) at the typical corner (tt, 27 C, 1.8 V unless the row sets the supply) and trim code 13, untrimmed. All were made by one run of `signoff run signoff/watnel.toml`, except where the Run column says otherwise. The limits are the specification's. The full table over all three corners is in `build/signoff/watnel/spec/table.md` after a run, and what is not met is listed in `signoff/pending`.
+Every figure below comes from one run of `signoff run signoff/watnel.toml` after the trim search (codes 14 at typical, 28 at slow_cold and 4 at fast_hot), unless the Run column names another. The bias block and the shaper are simulated from their extracted layouts (capacitance only), and the membrane, Schmitt trigger and one-shot from their schematics with estimated wire loads, so signoff marks the rows "met on the schematic". Typical is tt, 27 C and 1.8 V, and the worst corner is the worst figure over the three corners (typical, slow_cold at ss, 0 C, 1.62 V and fast_hot at ff, 70 C, 1.98 V) with the supply and VINT ends that the row runs. The limits are the specification's, and the last four rows are the project's own.
 
-| Row | Limit | Typical figure | Run | Status |
-|---|---|---|---|---|
-| rate_fs_high_extracted | 300 to 408 Hz | 379.5 Hz (VINT 0.3 V), 372.4 Hz (VINT 0.8 V) | rate bench | met on the schematic; the channel is not drawn yet |
-| rate_fs_high | 240 to 520 Hz | 353.1 to 402.0 Hz over 1.62 to 1.98 V and both VINT | rate bench | met at typical; open at the other corners |
-| rate_fs_low | 30 to 60 Hz | 40.6 to 47.5 Hz | rate bench | met at typical; open at the other corners |
-| range_ratio | 8 to 12 | 8.46 to 8.69 | rate bench | met |
-| silent_below_intercept | 0 spikes in 0.5 s | 0 | silent bench | met |
-| intercept_sigma | at most 15 mV | 4.15 mV (30 fixed-seed samples) | intercept bench | met |
-| reference_settling | at most 2 ms | 0.51 ms | startup bench | met |
-| power_high_fs | at most 450 nW | 202 nW | power bench | met |
-| model_agreement | at most 5% | none | none | the model is not built yet |
-| function_typical | 1 | 1 | tuning bench | met |
-| function_corners | 1 | 1 | tuning bench | met |
-| energy_per_spike (stretch) | at most 1.2 nJ | 0.54 nJ | power bench | met |
-| isi_jitter (stretch) | under 1% | 0.091%, an estimate from .noise of the membrane current | jitter command | met at typical; not measured at slow_cold, where the untrimmed low range stays below 40 Hz |
-| tuning_step (project row) | at least 5% of full scale | 0.27% | tuning bench | open |
+| Row | Limit | Typical | Worst corner | Run | Status |
+|---|---|---|---|---|---|
+| rate_fs_high_extracted | 300 to 408 Hz | 379.5 Hz (VINT 0.3 V), 363.5 Hz (0.8 V) | typical only | rate | met with the core extracted; the channel is not drawn yet |
+| rate_fs_high | 240 to 520 Hz | 351.7 to 393.3 Hz | 322.3 Hz (slow_cold, 1.62 V, VINT 0.8 V), 464.0 Hz (fast_hot, 1.98 V, 0.3 V) | rate | met |
+| rate_fs_low | 30 to 60 Hz | 39.06 to 44.00 Hz | 35.87 Hz (slow_cold, 1.62 V, VINT 0.8 V), 52.12 Hz (fast_hot, 1.98 V, 0.3 V) | rate | met |
+| range_ratio | 8 to 12 | 8.94 to 9.00 | 8.90 (fast_hot, 1.98 V, VINT 0.3 V) | rate | met |
+| silent_below_intercept | 0 spikes in 0.5 s | 0 | 0 at every corner | silent | met |
+| intercept_sigma | at most 15 mV | 4.47 mV (VINT 0.3 V), 4.68 mV (0.8 V), 30 samples | typical only | intercept | met |
+| reference_settling | at most 2 ms | 0.50 ms | 0.95 ms (slow_cold) | startup | met, extracted bias block |
+| power_high_fs | at most 450 nW | 195.7 nW | typical only | power | met |
+| model_agreement | at most 5% | none | none | none | open: the model is not built yet |
+| function_typical | 1 | 1 | typical only | tuning | met |
+| function_corners | 1 | 1 | 1 at every corner | tuning | met |
+| energy_per_spike (stretch) | at most 1.2 nJ | 0.527 nJ | typical only | power | met |
+| isi_jitter (stretch) | at most 1% | 0.086%, an estimate from .noise | 0.170% (slow_cold, where 40 Hz is taken in the high range) | jitter | met |
+| tuning_step | at least 5% of full scale | 13.7% (VINT 0.3 V), 14.2% (0.8 V) | 12.7% (slow_cold, VINT 0.3 V) | tuning | met |
+| range_ratio_centred | at least 8.8 | 8.94 to 9.00 | 8.90 (fast_hot, 1.98 V, VINT 0.3 V) | rate | met |
+| spike_pulse | at least 50 us | 201 us | 148 us (fast_hot, 1.62 V, VINT 0.8 V) | rate | met |
+| fs_current_vint | at most 3% | 2.39% | 2.59% (slow_cold) | rate | met |
+
+The bias block alone (`signoff run signoff/watnel_bias.toml`) settles in 0.50, 0.95 and 0.12 ms at the three corners on its extracted layout, and the shaper alone (`signoff run signoff/watnel_shaper.toml`) gives an intercept sigma of 4.14 and 4.34 mV at VINT = 0.3 and 0.8 V on its extracted layout. The full-scale current changes by +2.39% at VINT = 0.3 V and −2.33% at 0.8 V against 0.55 V at typical.
 
 ![Tuning curve](doc/tuning.png)
 
-The tuning curve above was made by `make tuning` on the schematic at the typical corner. The hollow markers are the inputs 50 mV below the intercept, where the channel is silent. The curve is flat in its upper half because the input pair is fully steered about 150 mV above the intercept (see doc/design_review.rst, case S2).
+The tuning curve above was made by `make tuning` at the typical corner after the trim search, with the bias block and the shaper extracted from their layouts and the other blocks from their schematics. The hollow markers are the inputs 50 mV below the intercept, where the channel is silent.
 
 ## Quick start
 
-You need ngspice, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 with pip, GNU make and `signoff`, the project's sign-off command. The make targets install the Python packages of `requirements.txt` on first use.
+You need ngspice, Magic, Netgen, KLayout, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 with pip, GNU make and `signoff`, the project's sign-off command. The make targets install the Python packages of `requirements.txt` on first use.
 
 To run the main job, the tuning curve at the typical corner in both ranges, printed and saved as `doc/tuning.png`:
 
     make tuning
 
-To run the tests (the project's own unit tests, then `signoff run` whole on every configuration in `signoff/`):
+To run the tests (the project's own unit tests, then the layouts drawn and `signoff run` whole on every configuration in `signoff/`):
 
     make test
 
@@ -64,43 +69,74 @@ To run the tests (the project's own unit tests, then `signoff run` whole on ever
 |---|---|---|---|
 | VDD | supply | 1.62 to 1.98 V | one supply |
 | VSS | ground | 0 V | substrate tie |
-| VIN | analog input | 0 V to VDD | sensor behind 100 kohm, gate load only |
-| VINT | analog input | 0.3 to 0.8 V | intercept, gate load only |
+| VIN | analog input | 0 V to VDD | sensor behind 100 kohm; drives the n-wells of the input pair's VIN half (see below) |
+| VINT | analog input | 0.3 to 0.8 V | intercept; drives the n-wells of the pair's VINT half and a follower gate, under 10 pA |
 | RANGE | digital input | VSS or VDD | 1 selects the high range |
 | TRIM4..TRIM0 | digital inputs | VSS or VDD | rate trim, code 13 is nominal |
-| SPIKE | digital output | VSS or VDD | one pulse of about 260 us per spike, drives a logic gate |
+| SPIKE | digital output | VSS or VDD | one pulse of 148 to 270 us per spike over the corners, drives a logic gate |
+
+VIN and VINT are not gate loads only. Each drives n-wells, whose junctions to the substrate and to the pair's sources leak picoamps in the operating range. With VIN far below VINT the pair's common source sits above the VIN wells and forward-biases them, so VIN sources up to 20.5 nA at VIN = 0 V, which drops 2 mV across the 100 kohm sensor resistance. The channel is silent there.
 
 ## Blocks
 
-Each block is one hand-written SPICE subcircuit in `cells/`, and `cells/watnel.spice` instantiates the five with estimated wire loads on the bias lines and the membrane nets. Biases travel between blocks as currents, and each client mirrors its current from its own diode-connected device.
+Each block is one hand-written SPICE subcircuit in `cells/`, and `cells/watnel.spice` instantiates the five with estimated wire loads on the nets of the blocks not drawn yet. Biases travel between blocks as currents, and each client mirrors its current from its own diode-connected device.
 
 | Cell | Contents |
 |---|---|
-| watnel_bias | Weak-inversion beta multiplier (1:4 nfet_01v8 pair, 2.8 Mohm of res_high_po) with a capacitive start-up kick, a 5-bit trim of 0.61 to 1.54 times nominal built from unit legs, and the RANGE switch on ib_tail and ib_leak. 20 nA per core branch. |
-| watnel_shaper | pfet_01v8_lvt input pair in an n-well tied to the tail, with a rectifying NMOS load and a 1:10 output to the membrane (2 nA at full scale in the high range). |
-| watnel_membrane | Four 1.22 pF cap_mim_m3_1 units, a PMOS mirror of the shaper's output, a 1:10 long-channel leak mirrored from ib_leak and a long reset switch. |
-| watnel_schmitt | Current-starved threshold two V_GS above VSS (about 0.96 V), with a switched sink for hysteresis and two starved inverters. |
-| watnel_oneshot | Cross-coupled NOR latch set by fire, a 1 nA ramp on a MIM capacitor against a VSS-referenced comparator that clears it, the reset driver and an unstarved output buffer. |
+| watnel_bias | Weak-inversion beta multiplier (1:4 nfet_01v8 pair in a common-centroid array, 2.8 Mohm of res_high_po) with a capacitive start-up kick, a 5-bit trim of 0.61 to 1.54 times nominal built from unit legs, cascoded output mirrors and the RANGE switch on ib_leak. 20 nA per core branch, ib_tail 20 nA in both ranges. |
+| watnel_shaper | pfet_01v8_lvt well-input pair (four W=8 L=16 halves, each in its own n-well on VIN or VINT) on a 10 nA tail, gates on a follower from VINT, a rectifying nfet_01v8_lvt load, a bank of forty units that takes the excess current, and cascoded outputs of ten units (high range, 1.9 nA at full scale) and one unit (low range) selected by RANGE. |
+| watnel_membrane | Four 1.06 pF cap_mim_m3_1 units, a PMOS mirror of the shaper's output, a 1:10 long-channel leak mirrored from ib_leak and a long reset switch. |
+| watnel_schmitt | Current-starved threshold two V_GS above VSS (about 0.96 V at typical), with a switched sink for hysteresis, a starved gain stage and two half-starved inverters. |
+| watnel_oneshot | Cross-coupled NOR latch set by fire, a 1 nA ramp on a MIM capacitor against a VSS-referenced comparator that clears it, high-threshold buffers that start the reset only once the latch has flipped and empty the ramp only once set_b is well up, the reset driver and an unstarved output buffer. |
+
+RANGE scales the shaper's output mirror and ib_leak by ten, and leaves ib_tail and the pair's 10 nA tail the same in both ranges, so the steering has the same shape in both. At full scale the VINT side carries 85 to 86% of the tail at typical over VINT = 0.3 to 0.8 V (an operating point of the schematic). The pair's gates follow VINT one V_GS below it, so the steering and the full-scale current change little over the intercept range.
+
+## Layout
+
+The bias block and the shaper are drawn by short klayout.db scripts in `layout/` (`make layout` writes `build/gds/`), and both pass signoff's DRC and LVS in `signoff/watnel_bias.toml` and `signoff/watnel_shaper.toml`. The channel's configuration simulates them from their extracted layouts (capacitance only). The membrane, Schmitt trigger and one-shot are not drawn yet.
+
+| Block | Size | Area |
+|---|---|---|
+| watnel_bias | 206.0 x 86.5 um | 17,821 um2 |
+| watnel_shaper | 148.4 x 46.2 um | 6,859 um2 |
+
+In the bias block the 1:4 NMOS pair is a common-centroid array, the trim and mirror units are drawn alike, and the reference resistor's legs sit side by side with a dummy leg at each side. In the shaper the four halves of the input pair sit in the order A B B A in separate wells of the same shape, with dummies at both ends, and the rectifying load's fingers share one centroid. Every port and the nets that benches reach (ngate and pgate in the bias block, tail, din and dref in the shaper) are labelled on metal in the top cell.
+
+![Bias block layout](doc/watnel_bias.png)
+
+![Shaper layout](doc/watnel_shaper.png)
 
 ## Benches and tests
 
-The benches in `benches/` are plain ngspice decks that `signoff` runs at each corner. The whole-channel decks include `benches/channel_fixture.spice`, which drives VIN from a source behind 100 kohm, RANGE and TRIM through 1 kohm with 10 ns edges, and loads SPIKE with an inverter sized as sky130_fd_sc_hd__inv_1 plus 5 fF. The decks write traces, and `python3 -m watnel.post BENCH` turns them into figures. A rate is 0 when no spike occurs. The jitter estimate is a command bench, `python3 -m watnel.jitter`, which searches the low-range input for 40 Hz and integrates the .noise spectrum of the membrane current over one interval.
+Every whole-channel bench that measures a rate first searches the trim code as production test would: at 27 C, 1.8 V and VINT = 0.55 V with the corner's process, resistor and capacitor models, a binary search on the high-range full-scale rate (target 375 Hz), finished by simulating both neighbouring codes and keeping the nearer, at most eight simulations. It prints the code, then measures at the corner's own supply and temperature and the row's VINT. Runs at low inputs are sized from the predicted charge time (the first charge plus two intervals), and a run that still holds fewer than three spikes is repeated once, longer. The channel fixture (`benches/channel_fixture.spice`) ramps the supply at the start of every run, drives VIN from a source behind 100 kohm, RANGE and TRIM through 1 kohm with 10 ns edges, and loads SPIKE with an inverter sized as sky130_fd_sc_hd__inv_1 plus 5 fF. A rate is 0 when no spike occurs.
 
-| Bench | What it runs |
-|---|---|
-| rate | full scale in each range |
-| silent | VIN = VINT − 50 mV for 0.5 s in each range |
-| intercept | DC sweep of VIN on the bias block, shaper and membrane with the reset held off |
-| startup | bias block with its client diodes, supply ramps of 10 us and 1 ms |
-| power | ten periods at full scale in the high range |
-| tuning | 50 mV below the intercept and five inputs up to full scale, in both ranges |
-| jitter | search for 40 Hz in the low range, then .noise |
-| schmitt, headroom | the recorded sweeps of doc/sweeps.md |
+| Bench | Kind | What it runs |
+|---|---|---|
+| rate | command | trim search, then full scale in each range; the full-scale current at VINT = 0.3, 0.55 and 0.8 V; every spike's width |
+| silent | command | trim search, then VIN = VINT − 50 mV for 0.5 s in each range, counting power-up spikes too |
+| tuning | command | trim search, then 50 mV below the intercept and 60 to 300 mV above it in both ranges |
+| power | command | trim search, then ten periods at full scale, high range, with the mid-ramp supply current of every period |
+| jitter | command | trim search, then the input for 40 Hz (low range, or high range where the low range's full scale is under 40 Hz) and .noise of the membrane current |
+| intercept | deck | DC sweep of VIN −100 to +150 mV on the bias block, shaper and membrane with the reset held off, untrimmed |
+| startup | deck | bias block with its client diodes, supply ramps of 10 us and 1 ms |
+| schmitt, headroom, range_mirror | deck | the sweeps of doc/sweeps.md |
 
-The measurement code in `watnel/` has its own tests in `tests/`, run by pytest.
+The measurement code in `watnel/` has its own tests in `tests/`, run by pytest. Two planted faults are patches in `tests/faults/` that signoff applies to a copy: the start-up sense gate tied to the wrong node (schematic and drawing script, caught by reference_settling) and the reference resistor drawn with half its legs (caught by rate_fs_high_extracted).
+
+## Sweeps outside CI
+
+| Target | What it runs | Results |
+|---|---|---|
+| `make schmitt-thresholds` | Schmitt thresholds at 1.62 and 1.98 V, 0 and 70 C | doc/sweeps.md |
+| `make shaper-headroom` | shaper headroom at the three corners, 1.62 V, both VINT ends | doc/sweeps.md |
+| `make range-mismatch` | range current ratio over 30 mismatch samples | doc/sweeps.md |
+| `make power-steps` | power at 10, 5 and 2 us maximum steps | doc/failures.md |
+| `make crossings` | each block's shortest bench at five crossing corners | doc/crossings.md |
+| `make layout-png` | pictures of the drawn blocks | doc/*.png |
 
 ## Documents
 
 - `doc/design_review.rst`: the review findings and the test or run that covers each.
 - `doc/failures.md`: the design failures met so far, with cause and fix.
 - `doc/sweeps.md`: the sweeps that run outside CI.
+- `doc/crossings.md`: the crossing corners and what each block did there.

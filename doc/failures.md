@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the first cut was built, with its cause and the fix that is in the design now. Figures come from schematic simulations at the corner named.
+Each entry is a failure met while the channel was built, with its cause and the fix that is in the design now. Figures come from schematic simulations at the corner named, unless an entry names the extracted layout.
 
 ## Bias block
 
@@ -44,6 +44,32 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Latch stuck between its states, 766 nW at full scale.** In the channel, the first latch (cross-coupled inverters with weak pull-ups, ratioed against the set and clear devices) was cleared by timeout, and the ramp was emptied as soon as an inverter on the latch node switched. That inverter switched at the latch's own trip point, so timeout was released with both latch nodes near 0.62 V, where the one-shot then drew 760 nA until the next spike. Taking the outputs from the other latch node instead locked up with fire and timeout both high at power-up. The latch is now two cross-coupled NOR gates, and the ramp switch, the reset and the spike all follow the node that moves last on a set, through one inverter. Timeout therefore keeps pulling that node low until the ramp has been emptied, and with fire and timeout both high the latch is cleared, the ramp is emptied and the channel recovers. Power at full scale is 204 nW.
 
+## Spread shaper
+
+**Input pair fully steered 150 mV above the intercept.** The first cut's gate-driven pair put 216, 332, 365, 374 and 377 Hz at 60 to 300 mV at typical, so the top steps rose by less than 0.5% of full scale. The pair is now a pfet_01v8_lvt well-input pair, each half in its own n-well on its input, which steers through the body effect over the whole 300 mV. At typical and code 14 the high range now reads 72.1, 173.3, 256.8, 323.4 and 377.5 Hz, and the smallest step over both ranges is 14.3% of full scale.
+
+**Full-scale current moving 6.5% with VINT.** With the pair's gates on a fixed bias, the well-to-source voltage and so the steering changed with VINT, and the full-scale current moved by about 6.5% from VINT = 0.55 V to either end. The gates now sit on a source follower from VINT (nfet_01v8_lvt W=40 L=0.5 at 0.25 nA), so the pair's source follows VINT. The change is now 2.1 to 2.6% over the corners.
+
+**Range ratio that moved with the supply.** RANGE first switched ib_tail by ten, which changed the shape of the steering between the ranges. RANGE now selects the shaper's output mirror, so the pair runs at the same 10 nA in both ranges. A low-range output made as a stack of ten and then eleven bank units gave ratios of 8.6, then 9.0 to 9.9 depending on corner and supply, because the stack's drain and the bank's drain sat at different voltages. Both outputs are now whole bank units in parallel (ten and one) under cascodes biased at two V_GS, which hold their drains near the bank's. The output current ratio is 9.78 at tt, 9.84 at ss and 9.62 at ff, and it does not move with the supply.
+
+## Power-up and the one-shot's clear
+
+**Latch left between its states after a clear.** In the channel fixture at typical and full scale with a 5 us maximum step, the second spike's clear left the one-shot latch at set = 0.69 V and set_b = 0.68 V for 2.4 ms, and the supply drew 2.5 uA. The ramp was emptied from set_n, which moves first on a clear, so timeout fell before set_b had risen. A first repair that emptied the ramp from set_b through a plain inverter still held the latch at its midpoint for 70 us with a 7 us step, because the inverter's trip point lay at the latch's own midpoint. The ramp's discharge switch is now driven through a high-threshold buffer of set_b (trips at 1.00 V at tt against a latch midpoint of 0.68 V), so the ramp is emptied and timeout is released only once set_b is well up. At 2, 3, 5, 7 and 10 us maximum steps every period then drew 114.8 nA in that run, with no midpoint hold.
+
+**Reset started before the latch had flipped.** At ss with 1.62 V and a 10 us step, the reset began as soon as set crossed the plain set_n inverter's threshold, pulled the membrane down, dropped fire and left the latch half set. The rate read 365.9 Hz instead of 325.5 Hz. The set_n inverter is now the same high-threshold stage as the clear buffer, so the reset starts only once the latch has flipped.
+
+**A spike at power-up.** While the reference was starting, the Schmitt trigger's unstarved gain stage let fire drift up, and the channel spiked 0.82 ms after the supply ramp at slow_cold and 0.34 ms after it at typical with 1.98 V. The gain stage is now starved from the same bias as the inverters, the first inverter's pull-up and the second inverter's pull-down are unstarved, and gate capacitors preset the one-shot latch to its clear state during the ramp. No power-up spike occurs at the three corners at either supply end in either range.
+
+**Metastable latch in the fixture's operating point.** A `.nodeset` on the latch hid the power-up behaviour. The channel fixture now ramps the supply over 10 us at the start of every run, sets RANGE and TRIM at 20 us and steps the input at 3 ms, and the silent bench counts any spike after power-up.
+
+## Layout
+
+**Cascodes out of reach of their taps.** The bias block's wide cascodes (W up to 20 um) put parts of their diffusion farther from a substrate tap than the kit's latch-up rule allows. They are now drawn as parallel W=2 L=4 units beside the mirror units. The output currents moved by less than 0.4%.
+
+**The resistor fault is seen by LVS.** The reference resistor drawn with half its legs was expected to pass LVS, because resistor bodies are not compared. netgen merges the series legs and compares their total length (1388 um against 2776 um), so LVS reports it. The extracted netlist is still simulated by the fault run, where ib_tail doubles (40.2 nA against 20.1 nA at typical), and the fault is caught by rate_fs_high_extracted in the channel's configuration.
+
+**Start-up fault not caught at fast_hot.** With the start-up sense gate tied to the wrong node, the reference starts from leakage alone. reference_settling catches it at typical (7.11 ms) and slow_cold (10 ms, the run length), but at fast_hot the leakage starts the loop within 0.42 ms, under the 2 ms limit. The design is not changed to catch it there.
+
 ## Benches
 
 **Latch metastable in the operating point.** The whole-channel operating point settled on the one-shot latch's metastable point at slow_cold, and the channel then spiked 1 us into the run with the input below the intercept. The channel fixture now sets a `.nodeset` on the latch for its cleared state, the state in which the channel powers up.
@@ -51,3 +77,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 **Intercept sweep that did not converge.** A DC sweep of the input with the Schmitt trigger and the one-shot attached needed gmin stepping at every point and ran for more than ten minutes. The intercept bench now holds the membrane at VDD/2 and finds where its current changes sign, which is the same point as the membrane's DC level crossing VDD/2, and loads the bias outputs with copies of the client diodes.
 
 **Control variables in file names.** In ngspice's control language `$offset.txt` is read as the variable `offset.txt`. The tuning deck writes `{$offset}` inside a quoted string.
+
+**A spike counted twice at ff, 70 C and 1.62 V.** With a 20 us maximum step in the high-range runs, gear integration flipped the set latch 0.6 us into a spike, so the spike output fell and rose again 2 us later. The rate read 502 Hz at VINT = 0.3 V against 427 Hz from a 0.5 us run, with a range ratio of 10.4. The latch does not flip at 10, 5, 2 or 0.5 us. The high-range runs now use a 10 us step, at which the periods agree with the 0.5 us run within 0.3%. The low range keeps 50 us, where they agree with a 20 us run within 0.2%.
+
+**Power at three maximum steps.** `make power-steps` runs the power bench at typical and code 14 with 10, 5 and 2 us maximum steps. Every one of the ten periods draws 108.2 nA mid-ramp at each step, and the power reads 195.7, 196.2 and 195.8 nW.
