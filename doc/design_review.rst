@@ -204,7 +204,8 @@ when none is; the ``make`` targets are described in the README.
        not enlarged, because every bank and output unit would have to grow
        with it to keep the ratio exact. The spread was measured instead.
      - range_ratio_centred in ``signoff``; ``make range-mismatch`` (doc/sweeps.md):
-       current ratio RANGE_MISMATCH over 30 samples at typical.
+       current ratio 9.14 to 10.73 (sigma 0.40, 4.1%) over 30 samples at
+       typical, a rate ratio near 8.3 at worst by estimate.
    * - V2
      - VIN and VINT drive n-wells and are no longer gate loads only. VIN
        sources up to 20.5 nA at VIN = 0 V through the forward-biased VIN wells,

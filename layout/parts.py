@@ -1,5 +1,7 @@
 # Drawing helpers for sky130 blocks
 
+from pathlib import Path
+
 import klayout.db as db
 
 LAYERS = {
@@ -88,8 +90,14 @@ class Canvas:
     def label(self, layer, x, y, text):
         self.cell.shapes(self.label_index[layer]).insert(db.DText(text, snap(x), snap(y)))
 
-    def write(self, path):
+    def write(self, folder):
+        """Write the cell as folder/NAME.gds and report its size."""
+        name = self.cell.name
+        path = Path(folder) / f"{name}.gds"
+        path.parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(path))
+        box = self.cell.dbbox()
+        print(f"{name}: {box.width():.2f} x {box.height():.2f} um written to {path}")
 
 
 def spread(start, stop, size, pitch):

@@ -1,7 +1,6 @@
 # Watnel bias block layout
 
 import sys
-from pathlib import Path
 
 import parts
 
@@ -228,13 +227,7 @@ def main(out_folder):
         resolved = [resolve(group, table) for group in groups]
         floor.add(lambda canvas, base, row, resolved=resolved:
                   parts.draw_row(canvas, resolved, 0.8, base, row))
-    canvas = floor.build()
-
-    path = Path(out_folder) / f"{CELL}.gds"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    canvas.write(path)
-    box = canvas.cell.dbbox()
-    print(f"{CELL}: {box.width():.2f} x {box.height():.2f} um written to {path}")
+    floor.build().write(out_folder)
 
 
 if __name__ == "__main__":

@@ -190,3 +190,17 @@ def test_environment_needs_the_corner(monkeypatch):
     assert spice.environment()["vint"] == 0.55
     monkeypatch.setenv("SIGNOFF_VINT", "0.8")
     assert spice.environment()["vint"] == 0.8
+
+
+def test_plot_names_the_extracted_cells(tmp_path):
+    (tmp_path / "cells.spice").write_text(
+        "* The cells of bench tuning\n* watnel_bias, extracted by Magic\n.subckt watnel_bias vdd\n.ends\n"
+        "* watnel_membrane\n.subckt watnel_membrane vdd\n.ends\n* watnel_shaper, extracted by Magic\n")
+    assert plot_tuning.netlist_source(tmp_path) == "bias and shaper extracted"
+    (tmp_path / "cells.spice").write_text("* watnel_bias\n.subckt watnel_bias vdd\n.ends\n")
+    assert plot_tuning.netlist_source(tmp_path) == "schematic"
+
+
+def test_plot_without_the_cells_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        plot_tuning.netlist_source(tmp_path)

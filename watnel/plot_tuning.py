@@ -24,6 +24,16 @@ def read_curves(folder):
     return curves, silent, extra
 
 
+def netlist_source(folder):
+    """'schematic', or the cells that the run simulated from their extracted layouts."""
+    path = folder / "cells.spice"
+    if not path.exists():
+        raise SystemExit(f"{path} is missing")
+    extracted = [line.split(",")[0][2:].removeprefix("watnel_") for line in path.read_text().splitlines()
+                 if line.startswith("* ") and line.endswith(", extracted by Magic")]
+    return f"{' and '.join(extracted)} extracted" if extracted else "schematic"
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 2:
@@ -58,8 +68,8 @@ def main(argv=None):
     low_axis.set_ylabel("low range (Hz)", color="tab:orange")
     high_axis.set_ylim(bottom=0)
     low_axis.set_ylim(bottom=0)
-    high_axis.set_title(f"Tuning curve, schematic, {folder.name} {extra['vdd']:g} V {extra['temp']:g} C, "
-                        f"VINT {extra['vint']:g} V, code {code}", fontsize=9)
+    high_axis.set_title(f"Tuning curve, {folder.name} {extra['vdd']:g} V {extra['temp']:g} C, "
+                        f"VINT {extra['vint']:g} V, code {code}\n{netlist_source(folder)}", fontsize=9)
     high_axis.grid(alpha=0.3)
     figure.tight_layout()
     output.parent.mkdir(parents=True, exist_ok=True)

@@ -46,11 +46,13 @@ Each entry is a failure met while the channel was built, with its cause and the 
 
 ## Spread shaper
 
-**Input pair fully steered 150 mV above the intercept.** The first cut's gate-driven pair put 216, 332, 365, 374 and 377 Hz at 60 to 300 mV at typical, so the top steps rose by less than 0.5% of full scale. The pair is now a pfet_01v8_lvt well-input pair, each half in its own n-well on its input, which steers through the body effect over the whole 300 mV. At typical and code 14 the high range now reads 72.1, 173.3, 256.8, 323.4 and 377.5 Hz, and the smallest step over both ranges is 14.3% of full scale.
+**Input pair fully steered 150 mV above the intercept.** The first cut's gate-driven pair put 216, 332, 365, 374 and 377 Hz at 60 to 300 mV at typical, so the top steps rose by less than 0.5% of full scale. The pair is now a pfet_01v8_lvt well-input pair, each half in its own n-well on its input, which steers through the body effect over the whole 300 mV. At typical and code 14 (VINT = 0.55 V, core extracted) the high range now reads 71.7, 170.9, 253.1, 320.5 and 370.9 Hz, and the smallest step over both ranges is 13.6% of full scale (`make tuning`).
 
 **Full-scale current moving 6.5% with VINT.** With the pair's gates on a fixed bias, the well-to-source voltage and so the steering changed with VINT, and the full-scale current moved by about 6.5% from VINT = 0.55 V to either end. The gates now sit on a source follower from VINT (nfet_01v8_lvt W=40 L=0.5 at 0.25 nA), so the pair's source follows VINT. The change is now 2.1 to 2.6% over the corners.
 
-**Range ratio that moved with the supply.** RANGE first switched ib_tail by ten, which changed the shape of the steering between the ranges. RANGE now selects the shaper's output mirror, so the pair runs at the same 10 nA in both ranges. A low-range output made as a stack of ten and then eleven bank units gave ratios of 8.6, then 9.0 to 9.9 depending on corner and supply, because the stack's drain and the bank's drain sat at different voltages. Both outputs are now whole bank units in parallel (ten and one) under cascodes biased at two V_GS, which hold their drains near the bank's. The output current ratio is 9.78 at tt, 9.84 at ss and 9.62 at ff, and it does not move with the supply.
+**Range ratio that moved with the supply.** RANGE first switched ib_tail by ten, which changed the shape of the steering between the ranges. RANGE now selects the shaper's output mirror, so the pair runs at the same 10 nA in both ranges. A low-range output made as a stack of ten and then eleven bank units gave ratios of 8.6, then 9.0 to 9.9 depending on corner and supply, because the stack's drain and the bank's drain sat at different voltages. Both outputs are now whole bank units in parallel (ten and one) under cascodes biased at two V_GS, which hold their drains near the bank's. The output current ratio was then 9.78 at tt, 9.84 at ss and 9.62 at ff, and it did not move with the supply.
+
+**Range ratio 8.76 at fast_hot.** Once the high range was run at a 10 us step (see Benches), the rate ratio read 8.76 at fast_hot and 1.98 V, under the 8.8 that the ratio is centred on. Both output cascodes were W=2 L=4, so the low-range cascode ran at a tenth of the high one's current density, its output sat at 0.43 V against 0.36 V, and its unit gave 1.3% more current than a high-range unit. The high-range cascode is now W=2 L=8 and the low-range one W=0.42 L=16, a tenth of its W/L, so both outputs sit near 0.35 V, and the longer high-range cascode leaks 1 pA when off. The net membrane current ratio (the range_mirror bench, code 13) rose from 9.69 to 9.83 at fast_hot, and the rate ratio now reads 8.90 to 9.00 over the corners.
 
 ## Power-up and the one-shot's clear
 

@@ -1,28 +1,41 @@
 # Recorded sweeps
 
-These sweeps run outside CI as make targets. Each was run on the schematic netlists with the kit's models at the corner given, at trim code 13 in the high range, and its printed result is copied here as it came out.
+These sweeps run outside CI as make targets. Each was run with the kit's models at the corner given, with the bias block and the shaper extracted from their layouts and the other blocks from their schematics, and its printed result is copied here as it came out.
 
 ## Schmitt trigger thresholds
 
-`make schmitt-thresholds` ramps the membrane node from 0 to 1.4 V and back at 0.35 V/ms on the Schmitt trigger alone, with the real bias block and the one-shot as its load, at tt and each pairing of supply and temperature. V_H and V_L are the membrane voltages at which fire crosses VDD/2 going up and going down.
+`make schmitt-thresholds` ramps the membrane node from 0 to 1.4 V and back at 0.35 V/ms on the Schmitt trigger alone, with the real bias block and the one-shot as its load, at tt, code 13 and each pairing of supply and temperature. V_H and V_L are the membrane voltages at which fire crosses VDD/2 going up and going down.
 
 | Temperature | VDD | V_H | V_L | Hysteresis |
 |---|---|---|---|---|
-| 0 C | 1.62 V | 0.996 V | 0.937 V | 59 mV |
-| 0 C | 1.98 V | 1.005 V | 0.943 V | 62 mV |
-| 70 C | 1.62 V | 0.897 V | 0.791 V | 106 mV |
-| 70 C | 1.98 V | 0.907 V | 0.794 V | 112 mV |
+| 0 C | 1.62 V | 0.997 V | 0.935 V | 62 mV |
+| 0 C | 1.98 V | 1.008 V | 0.942 V | 65 mV |
+| 70 C | 1.62 V | 0.900 V | 0.788 V | 112 mV |
+| 70 C | 1.98 V | 0.910 V | 0.792 V | 118 mV |
 
-At 27 C and 1.8 V the same bench gives V_H = 0.961 V and V_L = 0.884 V. Against that value, V_H moves by about 1% over the supply range at either temperature, rises by 3.6 to 4.6% at 0 C and falls by 5.6 to 6.7% at 70 C. This stays inside the 10% that the rate budget gives the threshold. The same bench gives V_H = 1.060 V at slow_cold and 0.846 V at fast_hot.
+At 27 C and 1.8 V the same bench gives V_H = 0.961 V. Against that value, V_H moves by about 1% over the supply range at either temperature, rises by 3.7 to 4.9% at 0 C and falls by 5.3 to 6.3% at 70 C. This stays inside the 10% that the rate budget gives the threshold.
 
 ## Shaper headroom
 
-`make shaper-headroom` runs an operating point of the bias block, the shaper and the membrane at slow_cold (ss, resistors and MIM high, 0 C) and 1.62 V, with VINT = 0.8 V and VIN = 1.1 V, the membrane held at 0.9 V and its reset off.
+`make shaper-headroom` runs an operating point of the bias block, the shaper and the membrane at each corner with 1.62 V and code 13, with VIN at full scale (VINT + 300 mV), the membrane held at VDD/2 and its reset off.
 
-| Figure | Value |
-|---|---|
-| V_DS of the tail source | 0.367 V |
-| V_SG of the conducting pair device at the full tail current | 0.453 V |
-| Full-scale membrane current from the shaper | 1.63 nA |
+| Corner | VINT | Tail source V_DS | Pair V_SD, VINT side | Pair V_SD, VIN side | Source over VINT well | Full-scale imem |
+|---|---|---|---|---|---|---|
+| typical | 0.3 V | 1.129 V | 0.201 V | 0.219 V | 0.191 V | 1.84 nA |
+| typical | 0.8 V | 0.693 V | 0.639 V | 0.655 V | 0.127 V | 1.77 nA |
+| slow_cold | 0.3 V | 1.072 V | 0.204 V | 0.233 V | 0.248 V | 1.59 nA |
+| slow_cold | 0.8 V | 0.636 V | 0.641 V | 0.670 V | 0.184 V | 1.52 nA |
+| fast_hot | 0.3 V | 1.191 V | 0.216 V | 0.213 V | 0.129 V | 2.25 nA |
+| fast_hot | 0.8 V | 0.755 V | 0.653 V | 0.649 V | 0.065 V | 2.17 nA |
 
-The pair's V_SG is well under the 0.70 V that the headroom budget allows, and the tail source keeps more than 100 mV. The full-scale current is below the 2 nA of typical because the bias is untrimmed at this corner.
+Every device of the stack keeps at least 200 mV, twice the 100 mV (4 U_T) that the headroom rule asks. The pair's common source sits up to 0.25 V above the VINT wells, which forward-biases those junctions by too little to conduct at these currents.
+
+## Range current ratio under mismatch
+
+`make range-mismatch` runs the range_mirror bench (bias block, shaper and membrane at full scale, code 13, membrane held at VDD/2) on 30 fixed-seed mismatch samples at typical, and prints the net membrane current in each range and their ratio.
+
+| Figure | Mean | Sigma | Least | Greatest |
+|---|---|---|---|---|
+| Net current ratio, high over low | 9.92 | 0.40 | 9.14 | 10.73 |
+
+Without mismatch the same bench gives 9.89 at typical, 9.91 at slow_cold and 9.83 at fast_hot. The rate ratio follows the current ratio, lowered by the spike width (8.94 against 9.89 at typical), so the least sample corresponds to a rate ratio near 8.3. That figure is an estimate from the current ratio and was not simulated as a rate.
