@@ -1,7 +1,7 @@
 # Watnel afferent channel
 
 PYTHON ?= python3
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 SIM := signoff sim signoff/watnel.toml
 
 .PHONY: all test unit signoff tuning schmitt-thresholds shaper-headroom power-steps range-mismatch crossings layout layout-png clean

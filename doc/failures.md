@@ -68,7 +68,7 @@ Each entry is a failure met while the channel was built, with its cause and the 
 
 **Cascodes out of reach of their taps.** The bias block's wide cascodes (W up to 20 um) put parts of their diffusion farther from a substrate tap than the kit's latch-up rule allows. They are now drawn as parallel W=2 L=4 units beside the mirror units. The output currents moved by less than 0.4%.
 
-**The resistor fault is seen by LVS.** The reference resistor drawn with half its legs was expected to pass LVS, because resistor bodies are not compared. netgen merges the series legs and compares their total length (1388 um against 2776 um), so LVS reports it. The extracted netlist is still simulated by the fault run, where ib_tail doubles (40.2 nA against 20.1 nA at typical), and the fault is caught by rate_fs_high_extracted in the channel's configuration.
+**The resistor fault is seen by LVS.** The reference resistor drawn with half its legs was expected to pass LVS, because resistor bodies are not compared. netgen merges the series legs and compares their total length (1388 um against 2776 um), so LVS reports it. The extracted netlist is still simulated by the fault run, where ib_tail doubles (40.2 nA against 20.1 nA at typical). The trim search then stops at code 0, and rate_fs_high_extracted catches the fault in the channel's configuration with 422.3 and 439.9 Hz at VINT = 0.8 and 0.3 V, against at most 408 Hz. The row runs at the typical corner only, so that is the one corner where it is caught.
 
 **Start-up fault not caught at fast_hot.** With the start-up sense gate tied to the wrong node, the reference starts from leakage alone. reference_settling catches it at typical (7.11 ms) and slow_cold (10 ms, the run length), but at fast_hot the leakage starts the loop within 0.42 ms, under the 2 ms limit. The design is not changed to catch it there.
 
