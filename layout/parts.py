@@ -480,3 +480,49 @@ def draw_row(canvas, groups, x, base, row):
         top = max(top, edge)
         x = right + GROUP_GAP
     return top
+
+
+def unit(name, table, fingers):
+    """One drawn unit; a finger NAME/k takes its share of the device's width."""
+    device = name.split("/")[0]
+    model, w, l, *nets = table[device]
+    if "/" in name:
+        w = w / fingers[device]
+    return (name, model, w, l, *nets)
+
+
+def group_names(group):
+    return group[1] if group[0] == "apart" else group
+
+
+def resolve(group, table, fingers=None):
+    """The group's units as (name, model, W, L, drain, gate, source, body), a
+    dummy sized as the group's first device and tied to its rail."""
+    fingers = fingers or {}
+    names = group_names(group)
+    model, w, l = unit(next(name for name in names if name != "dummy"), table, fingers)[1:4]
+    dummy_rail = rail(model)
+    units = [(name, model, w, l, dummy_rail, dummy_rail, dummy_rail, dummy_rail) if name == "dummy"
+             else unit(name, table, fingers) for name in names]
+    return ("apart", units) if group[0] == "apart" else units
+
+
+def check_placed(cell, rows, table, fingers=None, others=()):
+    """Every device is drawn once, a fingered one as all of its fingers; others
+    are devices drawn outside the rows."""
+    fingers = fingers or {}
+    drawn = [name for groups in rows for group in groups for name in group_names(group) if name != "dummy"]
+    drawn += list(others)
+    expected = [f"{name}/{number}" for name in table if name in fingers for number in range(1, fingers[name] + 1)]
+    expected += [name for name in table if name not in fingers] + list(others)
+    if sorted(drawn) != sorted(expected):
+        missing = sorted(set(expected) - set(drawn))
+        extra = sorted(set(drawn) - set(expected)) + sorted({name for name in drawn if drawn.count(name) > 1})
+        raise SystemExit(f"{cell}: not drawn {missing}, unknown or repeated {extra}")
+
+
+def add_rows(floor, rows, table, fingers=None):
+    """Add each row of device groups to the floor, from the bottom up."""
+    for groups in rows:
+        resolved = [resolve(group, table, fingers) for group in groups]
+        floor.add(lambda canvas, base, row, resolved=resolved: draw_row(canvas, resolved, 0.8, base, row))

@@ -146,14 +146,6 @@ def devices():
     return table
 
 
-def resolve(group, table):
-    """The group's units as (name, model, W, L, drain, gate, source, body)."""
-    model, w, l = next(table[name] for name in group if name != "dummy")[:3]
-    rail = parts.rail(model)
-    return [(name, model, w, l, rail, rail, rail, rail) if name == "dummy" else (name,) + table[name]
-            for name in group]
-
-
 def draw_resistor(canvas, x, base, row):
     """Serpentine of straight legs with a dummy leg at each side, and the kick
     capacitor to its right; returns the top."""
@@ -204,29 +196,15 @@ def draw_resistor(canvas, x, base, row):
     return max(taps[1] + 0.7, mim_top)
 
 
-def check_placed(table):
-    """Every device is drawn once."""
-    drawn = [name for groups in ROWS for group in groups for name in group if name != "dummy"]
-    drawn += list(MIM)
-    expected = list(table) + list(MIM)
-    if sorted(drawn) != sorted(expected):
-        missing = sorted(set(expected) - set(drawn))
-        extra = sorted(set(drawn) - set(expected)) + sorted({name for name in drawn if drawn.count(name) > 1})
-        raise SystemExit(f"{CELL}: not drawn {missing}, unknown or repeated {extra}")
-
-
 def main(out_folder):
     table = devices()
-    check_placed(table)
+    parts.check_placed(CELL, ROWS, table, others=MIM)
     floor = parts.Floor(CELL, PORTS, PROBED)
     print(f"{CELL}: {len(table)} devices")
 
     # reference resistor at the bottom, then the rows of devices
     floor.add(lambda canvas, base, row: draw_resistor(canvas, 0.8, base, row))
-    for groups in ROWS:
-        resolved = [resolve(group, table) for group in groups]
-        floor.add(lambda canvas, base, row, resolved=resolved:
-                  parts.draw_row(canvas, resolved, 0.8, base, row))
+    parts.add_rows(floor, ROWS, table)
     floor.build().write(out_folder)
 
 

@@ -110,49 +110,13 @@ def devices():
     return table
 
 
-def unit(name, table):
-    """One drawn unit; a finger NAME/k takes its share of the device's width."""
-    device = name.split("/")[0]
-    model, w, l, *nets = table[device]
-    if "/" in name:
-        w = w / FINGERS[device]
-    return (name, model, w, l, *nets)
-
-
-def resolve(group, table):
-    """The group's units as (name, model, W, L, drain, gate, source, body)."""
-    apart = group[0] == "apart"
-    names = group[1] if apart else group
-    model, w, l = unit(next(name for name in names if name != "dummy"), table)[1:4]
-    rail = parts.rail(model)
-    units = [(name, model, w, l, rail, rail, rail, rail) if name == "dummy" else unit(name, table)
-             for name in names]
-    return ("apart", units) if apart else units
-
-
-def check_placed(table):
-    """Every device is drawn once, a fingered one as all of its fingers."""
-    drawn = [name for groups in ROWS for group in groups
-             for name in (group[1] if group[0] == "apart" else group) if name != "dummy"]
-    expected = [f"{name}/{number}" for name in table if name in FINGERS
-                for number in range(1, FINGERS[name] + 1)]
-    expected += [name for name in table if name not in FINGERS]
-    if sorted(drawn) != sorted(expected):
-        missing = sorted(set(expected) - set(drawn))
-        extra = sorted(set(drawn) - set(expected)) + sorted({name for name in drawn if drawn.count(name) > 1})
-        raise SystemExit(f"{CELL}: not drawn {missing}, unknown or repeated {extra}")
-
-
 def main(out_folder):
     table = devices()
-    check_placed(table)
+    parts.check_placed(CELL, ROWS, table, FINGERS)
     floor = parts.Floor(CELL, PORTS, PROBED)
     print(f"{CELL}: {len(table)} devices")
 
-    for groups in ROWS:
-        resolved = [resolve(group, table) for group in groups]
-        floor.add(lambda canvas, base, row, resolved=resolved:
-                  parts.draw_row(canvas, resolved, 0.8, base, row))
+    parts.add_rows(floor, ROWS, table, FINGERS)
     floor.build().write(out_folder)
 
 
