@@ -204,3 +204,12 @@ def test_plot_names_the_extracted_cells(tmp_path):
 def test_plot_without_the_cells_fails(tmp_path):
     with pytest.raises(SystemExit):
         plot_tuning.netlist_source(tmp_path)
+
+
+def test_held_core_sets_the_trim_bits():
+    lines = channel.held_core(13)
+    # code 13 is 0b01101: trim0, trim2 and trim3 high
+    assert [line for line in lines if line.startswith("Vtrim")] == [
+        "Vtrim0 trim0 0 {vdd*1}", "Vtrim1 trim1 0 {vdd*0}", "Vtrim2 trim2 0 {vdd*1}",
+        "Vtrim3 trim3 0 {vdd*1}", "Vtrim4 trim4 0 {vdd*0}"]
+    assert sum(line.startswith("X") for line in lines) == 5

@@ -101,6 +101,22 @@ def search_code(env):
     return code, rates
 
 
+def held_core(code):
+    """Netlist lines of the bias block, shaper and membrane at a trim code, with the
+    membrane's reset held off and the other bias lines loaded by copies of their
+    client diodes. Supply, inputs and RANGE are the caller's."""
+    bits = [(code >> bit) & 1 for bit in range(5)]
+    return [
+        *(f"Vtrim{bit} trim{bit} 0 {{vdd*{bits[bit]}}}" for bit in range(5)),
+        "Xbias vdd 0 range trim4 trim3 trim2 trim1 trim0 ib_tail ib_leak ib_schmitt ib_oneshot watnel_bias",
+        "Xshaper vdd 0 vin vint ib_tail range imem watnel_shaper",
+        "Xmembrane vdd 0 imem ib_leak reset vmem watnel_membrane",
+        "Vreset reset 0 0",
+        "XMSCHMITT ib_schmitt ib_schmitt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "XMONESHOT ib_oneshot ib_oneshot 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+    ]
+
+
 def net_currents(env, name, code, points):
     """Net membrane current at each (vint, offset, high_range) point, in A.
 
@@ -109,20 +125,13 @@ def net_currents(env, name, code, points):
     bias lines are loaded by copies of their client diodes.
     """
     vdd = env["vdd"]
-    bits = [(code >> bit) & 1 for bit in range(5)]
     lines = [
         "Vsupply vdd 0 {vdd}",
         f"Vintercept vint 0 {SEARCH_VINT}",
         f"Vsensor sensor 0 {SEARCH_VINT + FULL_SCALE}",
         "Rsensor sensor vin 100k",
         "Vrange range 0 {vdd}",
-        *(f"Vtrim{bit} trim{bit} 0 {{vdd*{bits[bit]}}}" for bit in range(5)),
-        "Xbias vdd 0 range trim4 trim3 trim2 trim1 trim0 ib_tail ib_leak ib_schmitt ib_oneshot watnel_bias",
-        "Xshaper vdd 0 vin vint ib_tail range imem watnel_shaper",
-        "Xmembrane vdd 0 imem ib_leak reset vmem watnel_membrane",
-        "Vreset reset 0 0",
-        "XMSCHMITT ib_schmitt ib_schmitt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "XMONESHOT ib_oneshot ib_oneshot 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        *held_core(code),
         "Vhold vmem 0 {vdd/2}",
         ".options abstol=1e-14",
         ".control",

@@ -59,21 +59,14 @@ def find_input(env, vint, code, high, rate_full, width):
 
 
 def noise_body(vint, offset, code, high=False):
-    bits = [(code >> bit) & 1 for bit in range(5)]
-    trims = "\n".join(f"Vtrim{bit} trim{bit} 0 {{vdd*{bits[bit]}}}" for bit in range(5))
+    core = "\n".join(channel.held_core(code))
     return f"""
 Vsupply vdd 0 {{vdd}}
 Vintercept vint 0 {vint}
 Vsensor sensor 0 dc {vint + offset} ac 1
 Rsensor sensor vin 100k
 Vrange range 0 {{vdd*{int(high)}}}
-{trims}
-Xbias vdd 0 range trim4 trim3 trim2 trim1 trim0 ib_tail ib_leak ib_schmitt ib_oneshot watnel_bias
-Xshaper vdd 0 vin vint ib_tail range imem watnel_shaper
-Xmembrane vdd 0 imem ib_leak reset vmem watnel_membrane
-Vreset reset 0 0
-XMSCHMITT ib_schmitt ib_schmitt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMONESHOT ib_oneshot ib_oneshot 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+{core}
 Rhold vmem hold {HOLD_OHMS} noisy=0
 Vhold hold 0 {HOLD_VOLTS}
 .control
