@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 SIM := signoff sim signoff/watnel.toml
 
-.PHONY: all test unit signoff tuning schmitt-thresholds shaper-headroom power-steps range-mismatch crossings layout layout-png clean
+.PHONY: all test unit signoff tuning schmitt-thresholds shaper-headroom power-steps range-mismatch pin-loads crossings layout layout-png clean
 
 all: test
 
@@ -52,6 +52,12 @@ power-steps: $(DEPS) layout
 # spread of the range current ratio over 30 fixed-seed mismatch samples, typical
 range-mismatch: $(DEPS) layout
 	$(SIM) range_mirror --corner typical --samples 30
+
+# current that VIN sources and VINT draws with VIN at 0 V, every corner, both VINT ends
+pin-loads: $(DEPS) layout
+	$(SIM) pin_loads --corner typical --at vint=0.3,0.8
+	$(SIM) pin_loads --corner slow_cold --at vint=0.3,0.8
+	$(SIM) pin_loads --corner fast_hot --at vint=0.3,0.8
 
 # crossings outside CI: each block's shortest bench once at each crossing
 # corner of crossings/watnel.toml, rates at the searched code; every log is

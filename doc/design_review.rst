@@ -211,10 +211,12 @@ when none is; the ``make`` targets are described in the README.
        sources up to 20.5 nA at VIN = 0 V through the forward-biased VIN wells,
        and VINT draws under 10 pA.
      - Loads the sensor; changes the pin table.
-     - No change. 20.5 nA drops 2 mV in the sensor's 100 kohm, far below the
-       intercept, where the channel is silent. The pin table states the loads.
-     - The silent bench (VIN = VINT − 50 mV) in ``signoff``; the README's pin
-       table.
+     - No change. On the current design (extracted core, code 13) VIN
+       sources at most 14.1 nA at VIN = 0 V (fast_hot, VINT = 0.8 V), which
+       drops 1.4 mV in the sensor's 100 kohm, far below the intercept, where
+       the channel is silent. The pin table states the loads.
+     - ``make pin-loads`` (doc/sweeps.md); the silent bench (VIN = VINT −
+       50 mV) in ``signoff``; the README's pin table.
    * - V3
      - At ff, 0 C, code 0 and VINT = 0.3 V a pair device kept 90 mV, under the
        100 mV headroom rule, at a point that no CI corner runs.

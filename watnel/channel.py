@@ -102,18 +102,14 @@ def search_code(env):
 
 
 def held_core(code):
-    """Netlist lines of the bias block, shaper and membrane at a trim code, with the
-    membrane's reset held off and the other bias lines loaded by copies of their
-    client diodes. Supply, inputs and RANGE are the caller's."""
+    """Netlist lines of benches/held_core.spice (bias block, shaper and membrane with
+    the reset held off and the other bias lines loaded by copies of their client
+    diodes), with its trim sources set to code instead of 13."""
     bits = [(code >> bit) & 1 for bit in range(5)]
+    fixture = (spice.ROOT / "benches/held_core.spice").read_text().splitlines()
     return [
         *(f"Vtrim{bit} trim{bit} 0 {{vdd*{bits[bit]}}}" for bit in range(5)),
-        "Xbias vdd 0 range trim4 trim3 trim2 trim1 trim0 ib_tail ib_leak ib_schmitt ib_oneshot watnel_bias",
-        "Xshaper vdd 0 vin vint ib_tail range imem watnel_shaper",
-        "Xmembrane vdd 0 imem ib_leak reset vmem watnel_membrane",
-        "Vreset reset 0 0",
-        "XMSCHMITT ib_schmitt ib_schmitt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "XMONESHOT ib_oneshot ib_oneshot 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        *(line for line in fixture if line.strip() and not line.startswith(("*", "Vtrim"))),
     ]
 
 

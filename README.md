@@ -70,12 +70,12 @@ To run the tests (the project's own unit tests, then the layouts drawn and `sign
 | VDD | supply | 1.62 to 1.98 V | one supply |
 | VSS | ground | 0 V | substrate tie |
 | VIN | analog input | 0 V to VDD | sensor behind 100 kohm; drives the n-wells of the input pair's VIN half (see below) |
-| VINT | analog input | 0.3 to 0.8 V | intercept; drives the n-wells of the pair's VINT half and a follower gate, under 10 pA |
+| VINT | analog input | 0.3 to 0.8 V | intercept; drives the n-wells of the pair's VINT half and a follower gate, under 3 pA |
 | RANGE | digital input | VSS or VDD | 1 selects the high range |
 | TRIM4..TRIM0 | digital inputs | VSS or VDD | rate trim, code 13 is nominal |
 | SPIKE | digital output | VSS or VDD | one pulse of 148 to 270 us per spike over the corners, drives a logic gate |
 
-VIN and VINT are not gate loads only. Each drives n-wells, whose junctions to the substrate and to the pair's sources leak picoamps in the operating range. With VIN far below VINT the pair's common source sits above the VIN wells and forward-biases them, so VIN sources up to 20.5 nA at VIN = 0 V, which drops 2 mV across the 100 kohm sensor resistance. The channel is silent there.
+VIN and VINT are not gate loads only. Each drives n-wells, whose junctions to the substrate and to the pair's sources leak picoamps in the operating range. With VIN far below VINT the pair's common source sits above the VIN wells and forward-biases them, so VIN sources up to 14.1 nA at VIN = 0 V, which drops 1.4 mV across the 100 kohm sensor resistance, and VINT draws under 3 pA. These come from `make pin-loads`, operating points of the extracted bias block and shaper at code 13 at the three corners with VINT = 0.3 and 0.8 V (worst at fast_hot and 0.8 V). The channel is silent there.
 
 ## Blocks
 
@@ -100,6 +100,8 @@ The bias block and the shaper are drawn by short klayout.db scripts in `layout/`
 | watnel_bias | 206.0 x 86.5 um | 17,821 um2 |
 | watnel_shaper | 148.4 x 46.2 um | 6,859 um2 |
 
+Sizes are printed by `make layout`, and the areas are signoff's area_um2 figures from the runs of the two configurations.
+
 In the bias block the 1:4 NMOS pair is a common-centroid array, the trim and mirror units are drawn alike, and the reference resistor's legs sit side by side with a dummy leg at each side. In the shaper the four halves of the input pair sit in the order A B B A in separate wells of the same shape, with dummies at both ends, and the rectifying load's fingers share one centroid. Every port and the nets that benches reach (ngate and pgate in the bias block, tail, din and dref in the shaper) are labelled on metal in the top cell.
 
 ![Bias block layout](doc/watnel_bias.png)
@@ -119,7 +121,7 @@ Every whole-channel bench that measures a rate first searches the trim code as p
 | jitter | command | trim search, then the input for 40 Hz (low range, or high range where the low range's full scale is under 40 Hz) and .noise of the membrane current |
 | intercept | deck | DC sweep of VIN −100 to +150 mV on the bias block, shaper and membrane with the reset held off, untrimmed |
 | startup | deck | bias block with its client diodes, supply ramps of 10 us and 1 ms |
-| schmitt, headroom, range_mirror | deck | the sweeps of doc/sweeps.md |
+| schmitt, headroom, range_mirror, pin_loads | deck | the sweeps of doc/sweeps.md |
 
 The measurement code in `watnel/` has its own tests in `tests/`, run by pytest. Two planted faults are patches in `tests/faults/` that signoff applies to a copy: the start-up sense gate tied to the wrong node (schematic and drawing script, caught by reference_settling) and the reference resistor drawn with half its legs (caught by rate_fs_high_extracted).
 
@@ -130,6 +132,7 @@ The measurement code in `watnel/` has its own tests in `tests/`, run by pytest. 
 | `make schmitt-thresholds` | Schmitt thresholds at 1.62 and 1.98 V, 0 and 70 C | doc/sweeps.md |
 | `make shaper-headroom` | shaper headroom at the three corners, 1.62 V, both VINT ends | doc/sweeps.md |
 | `make range-mismatch` | range current ratio over 30 mismatch samples | doc/sweeps.md |
+| `make pin-loads` | current that VIN sources and VINT draws with VIN at 0 V | doc/sweeps.md |
 | `make power-steps` | power at 10, 5 and 2 us maximum steps | doc/failures.md |
 | `make crossings` | each block's shortest bench at five crossing corners | doc/crossings.md |
 | `make layout-png` | pictures of the drawn blocks | doc/*.png |

@@ -52,7 +52,7 @@ Each entry is a failure met while the channel was built, with its cause and the 
 
 **Range ratio that moved with the supply.** RANGE first switched ib_tail by ten, which changed the shape of the steering between the ranges. RANGE now selects the shaper's output mirror, so the pair runs at the same 10 nA in both ranges. A low-range output made as a stack of ten and then eleven bank units gave ratios of 8.6, then 9.0 to 9.9 depending on corner and supply, because the stack's drain and the bank's drain sat at different voltages. Both outputs are now whole bank units in parallel (ten and one) under cascodes biased at two V_GS, which hold their drains near the bank's. The output current ratio was then 9.78 at tt, 9.84 at ss and 9.62 at ff, and it did not move with the supply.
 
-**Range ratio 8.76 at fast_hot.** Once the high range was run at a 10 us step (see Benches), the rate ratio read 8.76 at fast_hot and 1.98 V, under the 8.8 that the ratio is centred on. Both output cascodes were W=2 L=4, so the low-range cascode ran at a tenth of the high one's current density, its output sat at 0.43 V against 0.36 V, and its unit gave 1.3% more current than a high-range unit. The high-range cascode is now W=2 L=8 and the low-range one W=0.42 L=16, a tenth of its W/L, so both outputs sit near 0.35 V, and the longer high-range cascode leaks 1 pA when off. The net membrane current ratio (the range_mirror bench, code 13) rose from 9.69 to 9.83 at fast_hot, and the rate ratio now reads 8.90 to 9.00 over the corners.
+**Range ratio 8.76 at fast_hot.** Once the high range was run at a 10 us step (see Benches), the rate ratio read 8.76 at fast_hot and 1.98 V (`make crossings`, core extracted), under the 8.8 that the ratio is centred on. Both output cascodes were W=2 L=4, so the low-range cascode ran at a tenth of the high one's current density, its output sat at 0.43 V against 0.36 V, and its unit gave 1.3% more current than a high-range unit. The high-range cascode is now W=2 L=8 and the low-range one W=0.42 L=16, a tenth of its W/L, so both outputs sit near 0.35 V, and the longer high-range cascode leaks 1 pA when off. The net membrane current ratio (the range_mirror bench, code 13, core extracted) rose from 9.69 to 9.83 at fast_hot, and the rate ratio now reads 8.90 to 9.00 over the corners (`signoff run signoff/watnel.toml`).
 
 ## Power-up and the one-shot's clear
 
@@ -80,6 +80,6 @@ Each entry is a failure met while the channel was built, with its cause and the 
 
 **Control variables in file names.** In ngspice's control language `$offset.txt` is read as the variable `offset.txt`. The tuning deck writes `{$offset}` inside a quoted string.
 
-**A spike counted twice at ff, 70 C and 1.62 V.** With a 20 us maximum step in the high-range runs, gear integration flipped the set latch 0.6 us into a spike, so the spike output fell and rose again 2 us later. The rate read 502 Hz at VINT = 0.3 V against 427 Hz from a 0.5 us run, with a range ratio of 10.4. The latch does not flip at 10, 5, 2 or 0.5 us. The high-range runs now use a 10 us step, at which the periods agree with the 0.5 us run within 0.3%. The low range keeps 50 us, where they agree with a 20 us run within 0.2%.
+**A spike counted twice at ff, 70 C and 1.62 V.** In the first run of `make crossings` (core extracted), with a 20 us maximum step in the high-range runs, gear integration flipped the set latch 0.6 us into a spike, so the spike output fell and rose again 2 us later. The rate read 502 Hz at VINT = 0.3 V against 427 Hz from a 0.5 us run, with a range ratio of 10.4. The latch does not flip at 10, 5, 2 or 0.5 us. The high-range runs now use a 10 us step, at which the periods agree with the 0.5 us run within 0.3%. The low range keeps 50 us, where they agree with a 20 us run within 0.2%.
 
-**Power at three maximum steps.** `make power-steps` runs the power bench at typical and code 14 with 10, 5 and 2 us maximum steps. Every one of the ten periods draws 108.2 nA mid-ramp at each step, and the power reads 195.7, 196.2 and 195.8 nW.
+**Power at three maximum steps.** `make power-steps` runs the power bench at typical and code 14 with 10, 5 and 2 us maximum steps, with the core extracted. Every one of the ten periods draws 108.2 nA mid-ramp at each step, and the power reads 195.7, 196.2 and 195.8 nW.

@@ -39,3 +39,18 @@ Every device of the stack keeps at least 200 mV, twice the 100 mV (4 U_T) that t
 | Net current ratio, high over low | 9.92 | 0.40 | 9.14 | 10.73 |
 
 Without mismatch the same bench gives 9.89 at typical, 9.91 at slow_cold and 9.83 at fast_hot. The rate ratio follows the current ratio, lowered by the spike width (8.94 against 9.89 at typical), so the least sample corresponds to a rate ratio near 8.3. That figure is an estimate from the current ratio and was not simulated as a rate.
+
+## Pin loads with VIN at 0 V
+
+`make pin-loads` runs an operating point of the bias block, the shaper and the membrane at code 13 in the high range, with the sensor at 0 V behind 100 kohm, at each corner and both VINT ends. It prints the current that VIN sources and the current that VINT draws.
+
+| Corner | VINT | VIN sources | VINT draws |
+|---|---|---|---|
+| typical | 0.3 V | 0.24 nA | 0.32 pA |
+| typical | 0.8 V | 10.3 nA | 2.1 pA |
+| slow_cold | 0.3 V | 0.09 nA | 0.25 pA |
+| slow_cold | 0.8 V | 8.1 nA | 2.0 pA |
+| fast_hot | 0.3 V | 1.5 nA | 0.06 pA |
+| fast_hot | 0.8 V | 14.1 nA | 2.7 pA |
+
+The VIN current flows through the VIN wells, which the pair's common source forward-biases when VIN is far below VINT. The largest, 14.1 nA, drops 1.4 mV across the sensor's 100 kohm.
