@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 SIM := signoff sim signoff/watnel.toml
 
-.PHONY: all test unit signoff tuning schmitt-thresholds shaper-headroom power-steps range-mismatch pin-loads crossings layout layout-png clean
+.PHONY: all test unit signoff tuning schmitt-thresholds shaper-headroom power-steps range-mismatch pin-loads crossings model-records datasheet layout layout-png clean
 
 all: test
 
@@ -20,11 +20,22 @@ test: unit signoff
 unit: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, so that the smaller ones fill the cores
+# that the channel's long runs leave idle. Each log is printed whole when all
+# have ended, in a fixed order, and any configuration that fails fails the target.
+LOGS := build/logs
 signoff: $(DEPS) layout
+	@mkdir -p $(LOGS) && rm -f $(LOGS)/*.status
 	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > $(LOGS)/$$name.log 2>&1; echo $$? > $(LOGS)/$$name.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat $(LOGS)/$$name.log; \
+	  code=$$(cat $(LOGS)/$$name.status 2>/dev/null || echo missing); \
+	  if [ "$$code" != 0 ]; then echo "signoff run $$config exited with $$code"; status=1; fi; \
+	done; exit $$status
 
 # print the tuning curve at typical in both ranges and plot it
 # signoff sim exits non-zero when a row is missed; the plot still needs every trace
@@ -82,11 +93,27 @@ crossings: $(DEPS) layout
 	  echo "exit $$?" >> build/crossings/intercept.$$corner.log; tail -n 4 build/crossings/intercept.$$corner.log; \
 	done
 
-# draw every block that has a drawing script into build/gds
+# model records outside CI: the fine tuning curve and the full-scale rate over
+# temperature and supply at each corner, the model built from block benches at
+# the searched code; tables and plots go to doc/
+RECORDS := build/signoff/watnel.sim.model_records/spec/model_records
+model-records: $(DEPS) layout
+	$(SIM) model_records --corner typical,slow_cold,fast_hot
+	$(PYTHON) -m model.plot $(RECORDS) doc
+
+# datasheet and README results from the last signoff run of every configuration,
+# and the datasheet's plots from the tuning runs of that signoff run
+datasheet: $(DEPS)
+	$(PYTHON) -m watnel.datasheet build/signoff doc/datasheet.md README.md
+	$(PYTHON) -m watnel.plot_corners build/signoff/watnel/spec doc/tuning_corners.png
+
+# draw every block that has a drawing script into build/gds, then the channel
+# that places and wires them
 layout:
 	@for script in layout/watnel_*.py; do \
 	  $(PYTHON) $$script build/gds || exit 1; \
 	done
+	$(PYTHON) layout/watnel.py build/gds
 
 # picture of each drawn block for the documents
 layout-png: layout

@@ -23,6 +23,13 @@ XMGS gsupply pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 p
 XMG gain sense gsupply vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ standard V_th: lvt leaks past the 2 nA sink at ff, 70 C
 XMGN gain ib_schmitt vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 2 nA sink
 
+* hold gain low while the bias starts
+* Wiring couples gain toward vdd on the supply ramp, and with XMGN not yet sinking, leakage
+* through XMGS lifts it further. Once gain turns XMS on, XMH pulls sense down as ib_schmitt
+* rises, ahead of the slower pbias, and fire latches high: a spike 0.3 ms after power-up on
+* the extracted block at typical. This capacitor to vss holds gain near 0.25 V instead.
+XCG gain vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                      $ 32 fF: gain falls in under 30 us on the 2 nA sink
+
 * buffer gain through two half-starved inverters
 * Each inverter is starved on one side only, which still limits its crowbar current. With
 * no bias yet, firebar floats high and fire is pulled low, so the channel cannot fire

@@ -7,10 +7,11 @@ specification added S1 to S3, and a reading of the first cut with the revised
 plan added T1 to T7. The spread shaper was then proposed and given with the
 specification and the plan to one more reader, who worked cases against it at
 the worst corners (V1 to V5). The crossings and the finer time step found C1
-and C2. The table keeps each failing case, its severity, the fix or the reason
-for none, and the test or run that covers it. Figures come from schematic
-simulations unless a row names the extracted core (the bias block and the
-shaper drawn and extracted, the other blocks from their schematics). Runs named
+and C2, and the drawn and extracted blocks E1 to E4. The table keeps each failing case, its severity, the fix or the reason
+for none, and the test or run that covers it. Figures of R1 to R9, S1 to S3 and E1 to E4 come from the last sign-off runs,
+with every block extracted. The others were taken when they were found, from
+schematic simulations or with the core (the bias block and the shaper)
+extracted, as each row says. Runs named
 ``signoff`` are ``signoff run`` on the configuration named, ``signoff/watnel.toml``
 when none is; the ``make`` targets are described in the README.
 
@@ -70,9 +71,11 @@ when none is; the ``make`` targets are described in the README.
    * - R6
      - Model parameters taken at another trim code than the channel's.
      - Blocks model_agreement.
-     - The model bench will run the trim search and feed every block bench at
-       that code.
-     - Not covered yet: the model is not built.
+     - The model bench runs the trim search, then feeds every block bench
+       from the bias block at that code, at the corner's supply and
+       temperature, and builds the model from those benches alone.
+     - The model bench in ``signoff``: model_agreement @@MA@@ at typical,
+       slow_cold and fast_hot (doc/model.md).
    * - R7
      - Settling judged against the run's own end passes a reference that never
        starts.
@@ -90,9 +93,12 @@ when none is; the ``make`` targets are described in the README.
        opposite bias directions kill the channel and void the run.
      - Risks the model fault's catch.
      - ib_leak and ib_oneshot are both pushed into NMOS diodes. Every rate
-       measurement prints 0 when no spike occurs.
+       measurement prints 0 when no spike occurs. The model bench compares
+       both ranges and reports the worse.
      - ``tests/test_measure.py`` and ``tests/test_post.py`` (zero rate, dead
-       low range). Not covered yet: the model bench with the planted fault.
+       low range). The planted fault ``tests/faults/leak_wiring.patch`` in
+       ``signoff``: model_agreement reads @@FAULT@@ at typical, slow_cold and
+       fast_hot, the low range worst.
    * - R9
      - In the low range the rate rises by well under 1% near full scale, close
        to ngspice's default abstol, so a strict rising test can flip.
@@ -109,7 +115,9 @@ when none is; the ``make`` targets are described in the README.
      - The assembled channel gets its own analog configuration with DRC, LVS
        and extraction, and rate_fs_high_extracted is measured on that
        extracted top level.
-     - Not built yet (pending rows layout-channel and extracted-rate).
+     - ``signoff run signoff/watnel_channel.toml``: DRC and LVS pass on the
+       channel as one cell, and rate_fs_high_extracted reads @@EXTRACTED@@ at
+       VINT = 0.3 and 0.8 V.
    * - S2
      - rising passes an on/off channel, and the first cut's curve was flat over
        much of its range (216, 332, 365, 374 and 377 Hz at 60 to 300 mV).
@@ -251,6 +259,46 @@ when none is; the ``make`` targets are described in the README.
      - The high-range cascode is W=2 L=8 and the low-range one W=0.42 L=16,
        a tenth of its W/L, and the off cascode leaks 1 pA.
      - range_ratio_centred in ``signoff`` at every corner.
+   * - E1
+     - With every block extracted, the channel spiked once 0.3 ms after the
+       supply ramp at typical, with VIN below the intercept. Wiring coupled
+       the Schmitt trigger's gain node toward vdd and the hysteresis latched
+       fire high while the bias was starting.
+     - Missed silent_below_intercept (2 spikes at typical).
+     - A 32 fF MIM capacitor holds gain near 0.25 V until the bias is up
+       (doc/failures.md).
+     - silent_below_intercept in ``signoff`` at every corner, both VINT ends,
+       power-up spikes counted.
+   * - E2
+     - On the extracted blocks, gear integration at a 10 us step split a
+       spike into a few-microsecond pulse and the whole spike, and on the
+       extracted channel it left the one-shot latch at its midpoint even at
+       1 us.
+     - A wrong rate behind passing rows.
+     - Every channel transient repeats a run with a pulse under 50 us at half
+       the step, at most twice. The extracted channel runs with reltol 1e-4
+       at 1 and 5 us.
+     - spike_pulse in ``signoff``; ``tests/test_benches.py`` for the split
+       check; ``tests/test_top_level.py``.
+   * - E3
+     - The extracted membrane node carried about 6% more capacitance than the
+       schematic (4.59 against 4.32 pF at typical in the model bench), so the
+       searched codes rose to 17, 31 and 6 at typical, slow_cold and fast_hot,
+       and slow_cold sat at the top of the trim.
+     - Left no trim headroom at slow_cold.
+     - The membrane's MIM units went from 23 x 23 to 22 x 22 um.
+     - The rate bench in ``signoff`` prints the codes, @@CODES@@ at typical,
+       slow_cold and fast_hot.
+   * - E4
+     - With every block extracted the range ratio read 8.79 at fast_hot,
+       1.98 V and VINT = 0.3 V. The Schmitt trigger's trip delay had grown to
+       about 40 us, which lengthens the refractory time of both ranges, and the
+       low range's 50 us step cut its spikes short. The smaller membrane of E3
+       then moved fast_hot to code 3, where the spike is longer (8.75).
+     - Missed range_ratio_centred.
+     - The one-shot's ramp capacitor is 525 fF instead of 660 fF, and the
+       rate rows' low-range runs take a 20 us step.
+     - range_ratio_centred in ``signoff`` (@@RATIO@@ at fast_hot).
 
 The reader of the spread shaper also worked these cases, which held: tuning
 steps of at least 13% of full scale in both ranges, silence below the

@@ -60,6 +60,7 @@ TRUNK_PITCH = 0.80
 
 # met3 kept clear of a MIM's bottom plate (capm.2b, capm.11)
 MIM_CLEAR = 1.4
+MIM_CUT_INSET = 0.3
 
 # precision poly resistor, 0.35 um wide
 RES_WIDTH = 0.35
@@ -214,8 +215,11 @@ def mim(canvas, x, y, w, l):
     """cap_mim_m3_1 with its capm's lower left corner at (x, y); met3 below, met4 on top."""
     canvas.box("capm", x, y, x + w, y + l)
     canvas.box("met3", x - 0.2, y - 0.2, x + w + 0.2, y + l + 0.2)
-    for cut_x in spread(x + 0.2, x + w - 0.2, 0.2, 0.4):
-        for cut_y in spread(y + 0.2, y + l - 0.2, 0.2, 0.4):
+
+    # Keep the cuts 0.3 um inside capm. With 0.2, the rounding of the cut array put the
+    # outer cuts of 18 and 23 um plates under met4's 0.065 um enclosure.
+    for cut_x in spread(x + MIM_CUT_INSET, x + w - MIM_CUT_INSET, 0.2, 0.4):
+        for cut_y in spread(y + MIM_CUT_INSET, y + l - MIM_CUT_INSET, 0.2, 0.4):
             canvas.square("via3", cut_x, cut_y, 0.2)
     canvas.box("met4", x + 0.195, y + 0.195, x + w - 0.195, y + l - 0.195)
 

@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 import pytest
 
@@ -213,3 +215,26 @@ def test_held_core_sets_the_trim_bits():
         "Vtrim0 trim0 0 {vdd*1}", "Vtrim1 trim1 0 {vdd*0}", "Vtrim2 trim2 0 {vdd*1}",
         "Vtrim3 trim3 0 {vdd*1}", "Vtrim4 trim4 0 {vdd*0}"]
     assert sum(line.startswith("X") for line in lines) == 5
+
+
+def spike_trace(starts_and_widths, vdd=1.8, length=20e-3):
+    time = np.arange(0, length, 0.25e-6)
+    spike = np.zeros_like(time)
+    for start, width in starts_and_widths:
+        spike[(time >= start) & (time < start + width)] = vdd
+    return channel.Trace({"time": time, "v(spike)": spike}, vdd, "split")
+
+
+@pytest.mark.parametrize("pulses", [
+    [(5e-3, 250e-6), (9e-3, 3e-6), (9.01e-3, 250e-6)],
+    [(5e-3, 3e-6), (5.01e-3, 250e-6), (9e-3, 250e-6)],
+])
+def test_shortest_pulse_finds_a_split_spike_anywhere(pulses):
+    assert channel.shortest_pulse(spike_trace(pulses)) == pytest.approx(3e-6, abs=0.5e-6)
+
+
+def test_shortest_pulse_of_whole_spikes_and_of_none():
+    assert channel.shortest_pulse(spike_trace([(5e-3, 250e-6), (9e-3, 260e-6)])) == pytest.approx(250e-6, abs=0.5e-6)
+    assert math.isinf(channel.shortest_pulse(spike_trace([])))
+    # a spike before the input step is power-up, not a split
+    assert math.isinf(channel.shortest_pulse(spike_trace([(1e-3, 3e-6)])))

@@ -116,3 +116,24 @@ def test_interval_charge_grows_with_the_interval():
     short = jitter.interval_charge_sigma(frequency, density, 10e-3)
     long = jitter.interval_charge_sigma(frequency, density, 40e-3)
     assert long / short == pytest.approx(2.0, rel=0.05)
+
+
+def test_values_in_log_pass_over_progress(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("search: code 14 gives 370.9 Hz\ntrim_code = 14\nmodel: high range 60 mV\n"
+                   "model_high_60mv_hz = 72.36\nerror_pct_fs = 0.79\n")
+    values = post.read_values_in_log(log)
+    assert values == {"trim_code": 14.0, "model_high_60mv_hz": 72.36, "error_pct_fs": 0.79}
+
+
+def test_values_in_log_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        post.read_values_in_log(tmp_path / "absent.log")
+    empty = tmp_path / "empty.log"
+    empty.write_text("model: nothing printed\n")
+    with pytest.raises(measure.MeasurementError):
+        post.read_values_in_log(empty)
+    garbled = tmp_path / "garbled.log"
+    garbled.write_text("error_pct_fs = 0.7x9\n")
+    with pytest.raises(measure.MeasurementError):
+        post.read_values_in_log(garbled)

@@ -1,6 +1,9 @@
 """Whole-channel runs of the command benches."""
 
 import math
+import re
+
+import numpy as np
 
 from watnel import measure, post, spice, trim
 
@@ -20,9 +23,30 @@ FULL_SCALE_RUN = {True: 20e-3, False: 150e-3}
 # A 20 us step let gear integration flip a set latch at ff, 70 C and 1.62 V, so that one
 # spike read as two; at 10 us the high-range periods agree with a 0.5 us run within 0.3%.
 MAX_STEP = {True: 10e-6, False: 50e-6}
+# At 50 us the low range's one-shot ramp trips early, so its spikes read 120 to 178 us
+# against 180 us at 20 and 10 us, and the rate reads 0.3% high. The full-scale runs of
+# the rate rows, where the range ratio has the least margin, take RATE_STEP, at which
+# the low range agrees with a 10 us run within 0.06%.
+RATE_STEP = {True: 10e-6, False: 20e-6}
+# With the blocks extracted, gear integration at the default reltol sometimes left the
+# one-shot's latch at its metastable point as fire fell, at steps of 10, 2.5 and even
+# 1 us, which ended a spike after 10 to 20 us instead of 250 us. A reltol of 1e-4 keeps
+# every spike whole at the usual steps, for about a quarter more run time. On the
+# extracted top level the steps are finer still, at which the high-range periods
+# agree with a 0.2 us run within 0.05%.
+RELTOL = "reltol=1e-4"
+TOP_LEVEL_MAX_STEP = {True: 1e-6, False: 5e-6}
+# Steps on the edges fall below 1 ns, and a run of seconds then needs more digits than
+# the default for its time column to keep rising.
+PRECISION = "set numdgt=15\n"
+SPLIT_PULSE = 50e-6
+SPLIT_RETRIES = 2
 RUN_MARGIN = 1.5
 RUN_CAP = {True: 1.0, False: 5.0}
 BAND = {True: "high", False: "low"}
+
+SCHEMATIC = spice.ROOT / "cells/watnel.spice"
+DEFINES_CHANNEL = re.compile(r"^\s*\.subckt\s+watnel\s", re.IGNORECASE | re.MULTILINE)
 
 
 class Trace:
@@ -53,13 +77,65 @@ class Trace:
         return float(self.time[-1]) - self.start
 
 
+def channel_include(env):
+    """The deck line that brings in the channel: the schematic over the block
+    netlists, or nothing where the netlist holds the extracted channel itself.
+
+    env["top_level"] says which is meant, and a netlist that disagrees fails,
+    so that a run never takes the schematic in place of the extracted channel
+    or defines the channel twice.
+    """
+    try:
+        defined = bool(DEFINES_CHANNEL.search(env["netlist"].read_text()))
+    except OSError as error:
+        raise spice.SimulationError(f"cannot read the netlist: {error}") from error
+    if env.get("top_level"):
+        if not defined:
+            raise spice.SimulationError(f"{env['netlist']} holds no extracted watnel for the top-level run")
+        return ""
+    if defined:
+        raise spice.SimulationError(f"{env['netlist']} holds a watnel of its own: run the top-level bench")
+    return f".include {SCHEMATIC}\n"
+
+
+def max_step(env, high_range):
+    """Largest time step of a full-scale run of the rate rows, finer on the extracted top level."""
+    return (TOP_LEVEL_MAX_STEP if env.get("top_level") else RATE_STEP)[high_range]
+
+
 def transient(env, name, vint, offset, high_range, code, length, max_step, search=False, supply_current=False):
     """Power up the channel in its fixture, step the input and run for length after the step.
 
     With search set the run is made at the search conditions (27 C, 1.8 V) with
     the corner's own models. Either way the log and the trace must show the
-    temperature and supply that were asked for.
+    temperature and supply that were asked for. The channel comes from
+    channel_include.
+
+    A gear step much longer than the latch's regeneration time can split one
+    spike into a pulse of a few microseconds and the whole spike after it (seen
+    at 10 us and gone at 5 and 1 us). A run with a pulse shorter than
+    SPLIT_PULSE is therefore repeated at half the step, at most SPLIT_RETRIES
+    times; a split that stays is left for the spike_pulse row to catch.
     """
+    for retry in range(SPLIT_RETRIES + 1):
+        trace = _transient(env, name, vint, offset, high_range, code, length, max_step, search, supply_current)
+        shortest = shortest_pulse(trace)
+        if shortest >= SPLIT_PULSE or retry == SPLIT_RETRIES:
+            return trace
+        max_step /= 2
+        print(f"{name}: a {shortest * 1e6:.3g} us pulse, run again at a {max_step * 1e6:.3g} us step", flush=True)
+    return trace
+
+
+def shortest_pulse(trace):
+    """Shortest whole spike after the input step, infinite with none."""
+    up = trace.edges()
+    down = measure.crossings(trace.time, trace.spike, trace.vdd / 2, rising=False)
+    widths = [down[down > edge][0] - edge for edge in up if np.any(down > edge)]
+    return min(widths) if widths else math.inf
+
+
+def _transient(env, name, vint, offset, high_range, code, length, max_step, search, supply_current):
     vectors = "v(spike) v(vdd)" + " i(vsupply)" * supply_current
     stop = float(f"{INPUT_STEP + length:.6g}")
     override = f"alterparam vdd = {SEARCH_VDD}\nreset\noption temp={SEARCH_TEMP:g}\n" if search else ""
@@ -67,10 +143,10 @@ def transient(env, name, vint, offset, high_range, code, length, max_step, searc
         f".param vint = {vint}\n.param vin_offset = {offset}\n"
         f".param range = {1 if high_range else 0}\n.param trim = {code}\n"
         f".param input_step = {INPUT_STEP}\n"
-        f".include {spice.ROOT / 'cells/watnel.spice'}\n"
+        f"{channel_include(env)}"
         f".include {spice.ROOT / 'benches/channel_fixture.spice'}\n"
-        ".options abstol=1e-14 method=gear\n"
-        ".control\nset wr_singlescale\nset wr_vecnames\n"
+        f".options abstol=1e-14 method=gear {RELTOL}\n"
+        f".control\nset wr_singlescale\nset wr_vecnames\n{PRECISION}"
         f"save {vectors}\n{override}"
         f"tran 1u {stop:.6g} 0 {max_step:.6g}\n"
         f"wrdata {name}.txt {vectors}\n.endc\n")
@@ -90,7 +166,7 @@ def search_code(env):
 
     def rate_at(code):
         trace = transient(env, f"search_code{code}", SEARCH_VINT, FULL_SCALE, True, code,
-                          SEARCH_RUN, MAX_STEP[True], search=True)
+                          SEARCH_RUN, max_step(env, True), search=True)
         return trace.rate()
 
     def report(code, rate):
@@ -164,13 +240,14 @@ def full_scale(env, code, vint, high_range):
     return trace, rate, trace.width()
 
 
-def sized_run(env, name, vint, offset, high_range, code, charge, width):
+def sized_run(env, name, vint, offset, high_range, code, charge, width, cap=None):
     """Run at an input below full scale, sized for its predicted charge time.
 
     A run that still holds fewer than three spikes is repeated once, longer, as
-    long as it is shorter than the cap.
+    long as it is shorter than the cap, which is the range's RUN_CAP unless a
+    shorter one is given.
     """
-    cap = RUN_CAP[high_range]
+    cap = RUN_CAP[high_range] if cap is None else min(cap, RUN_CAP[high_range])
     length = measure.run_length(charge, width, RUN_MARGIN, cap)
     trace = transient(env, name, vint, offset, high_range, code, length, MAX_STEP[high_range])
     if trace.edges().size < 3 and length < cap:

@@ -1,6 +1,7 @@
 """Figures of the Watnel benches."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -24,6 +25,29 @@ def read_values(path):
             raise measure.MeasurementError(f"{path}: unparsed line {line!r}") from error
         if not equals:
             raise measure.MeasurementError(f"{path}: unparsed line {line!r}")
+    return values
+
+
+FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+
+
+def read_values_in_log(path):
+    """Read the 'name = value' lines of a bench's log, passing over its progress lines."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise measure.MeasurementError(f"cannot read {path}: {error}") from error
+    values = {}
+    for line in lines:
+        found = FIGURE_LINE.match(line.strip())
+        if not found:
+            continue
+        try:
+            values[found[1]] = float(found[2])
+        except ValueError as error:
+            raise measure.MeasurementError(f"{path}: unparsed figure {line!r}") from error
+    if not values:
+        raise measure.MeasurementError(f"{path}: no figures")
     return values
 
 

@@ -1,0 +1,1 @@
+"""Watnel rate model."""

@@ -1,6 +1,6 @@
 # Watnel
 
-Watnel is a leaky integrate-and-fire afferent channel for the tactile front end of a prosthetic-hand controller chip, built in SKY130 from sky130_fd_pr devices. It turns the voltage of one mechanoreceptor (VIN) into digital spikes (SPIKE). The channel stays silent while VIN is below the intercept set on VINT (0.3 to 0.8 V) and fires at a rate that rises with VIN − VINT up to full scale, 300 mV above the intercept. RANGE selects the high range (375 Hz at full scale) or the low range (a tenth of the membrane current), and TRIM4..TRIM0 trim every bias current once per die. The intercept-shaping stage is a well-input PMOS pair that steers its tail through the body effect over the whole 300 mV, with a rectifying load that passes current to the membrane only above the intercept. The whole channel runs the high range at full scale on about 196 nW.
+Watnel is a leaky integrate-and-fire afferent channel for the tactile front end of a prosthetic-hand controller chip, built in SKY130 from sky130_fd_pr devices. It turns the voltage of one mechanoreceptor (VIN) into digital spikes (SPIKE). The channel stays silent while VIN is below the intercept set on VINT (0.3 to 0.8 V) and fires at a rate that rises with VIN − VINT up to full scale, 300 mV above the intercept. RANGE selects the high range (375 Hz at full scale) or the low range (a tenth of the membrane current), and TRIM4..TRIM0 trim every bias current once per die. The intercept-shaping stage is a well-input PMOS pair that steers its tail through the body effect over the whole 300 mV, with a rectifying load that passes current to the membrane only above the intercept. The whole channel runs the high range at full scale on about @@POWER@@ nW, and a Python model built from block benches predicts its rate within @@MODEL_WORST@@% of full scale at every corner.
 
 ```
                      RANGE   TRIM4..TRIM0
@@ -21,33 +21,16 @@ Watnel is a leaky integrate-and-fire afferent channel for the tactile front end 
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/watnel.toml` after the trim search (codes 14 at typical, 28 at slow_cold and 4 at fast_hot), unless the Run column names another. The bias block and the shaper are simulated from their extracted layouts (capacitance only), and the membrane, Schmitt trigger and one-shot from their schematics with estimated wire loads, so signoff marks the rows "met on the schematic". Typical is tt, 27 C and 1.8 V, and the worst corner is the worst figure over the three corners (typical, slow_cold at ss, 0 C, 1.62 V and fast_hot at ff, 70 C, 1.98 V) with the supply and VINT ends that the row runs. The limits are the specification's, and the last four rows are the project's own.
+The table below gives every row of the sign-off with its worst figure at each corner, from the last `signoff run` of each configuration in `signoff/`. It is written by `make datasheet`, which writes the same table into the datasheet. Typical is tt, 27 C and 1.8 V, slow_cold is ss, 0 C and 1.62 V with resistors and MIM high, and fast_hot is ff, 70 C and 1.98 V with resistors and MIM low. Every rate is measured after the trim search. In the channel's configuration (`signoff/watnel.toml`) every block is simulated from its extracted layout (capacitance only) under the hand-written top level, and the assembled channel's configuration (`signoff/watnel_channel.toml`) simulates the extracted channel. The limits are the specification's, and tuning_step, range_ratio_centred, spike_pulse and fs_current_vint are the project's own rows.
 
-| Row | Limit | Typical | Worst corner | Run | Status |
-|---|---|---|---|---|---|
-| rate_fs_high_extracted | 300 to 408 Hz | 379.5 Hz (VINT 0.3 V), 363.5 Hz (0.8 V) | typical only | rate | met with the core extracted; the channel is not drawn yet |
-| rate_fs_high | 240 to 520 Hz | 351.7 to 393.3 Hz | 322.3 Hz (slow_cold, 1.62 V, VINT 0.8 V), 464.0 Hz (fast_hot, 1.98 V, 0.3 V) | rate | met |
-| rate_fs_low | 30 to 60 Hz | 39.06 to 44.00 Hz | 35.87 Hz (slow_cold, 1.62 V, VINT 0.8 V), 52.12 Hz (fast_hot, 1.98 V, 0.3 V) | rate | met |
-| range_ratio | 8 to 12 | 8.94 to 9.00 | 8.90 (fast_hot, 1.98 V, VINT 0.3 V) | rate | met |
-| silent_below_intercept | 0 spikes in 0.5 s | 0 | 0 at every corner | silent | met |
-| intercept_sigma | at most 15 mV | 4.47 mV (VINT 0.3 V), 4.68 mV (0.8 V), 30 samples | typical only | intercept | met |
-| reference_settling | at most 2 ms | 0.50 ms | 0.95 ms (slow_cold) | startup | met, extracted bias block |
-| power_high_fs | at most 450 nW | 195.7 nW | typical only | power | met |
-| model_agreement | at most 5% | none | none | none | open: the model is not built yet |
-| function_typical | 1 | 1 | typical only | tuning | met |
-| function_corners | 1 | 1 | 1 at every corner | tuning | met |
-| energy_per_spike (stretch) | at most 1.2 nJ | 0.527 nJ | typical only | power | met |
-| isi_jitter (stretch) | at most 1% | 0.086%, an estimate from .noise | 0.170% (slow_cold, where 40 Hz is taken in the high range) | jitter | met |
-| tuning_step | at least 5% of full scale | 13.7% (VINT 0.3 V), 14.2% (0.8 V) | 12.7% (slow_cold, VINT 0.3 V) | tuning | met |
-| range_ratio_centred | at least 8.8 | 8.94 to 9.00 | 8.90 (fast_hot, 1.98 V, VINT 0.3 V) | rate | met |
-| spike_pulse | at least 50 us | 201 us | 148 us (fast_hot, 1.62 V, VINT 0.8 V) | rate | met |
-| fs_current_vint | at most 3% | 2.39% | 2.59% (slow_cold) | rate | met |
+<!-- begin results: written by python3 -m watnel.datasheet from the last signoff runs -->
+<!-- end results -->
 
-The bias block alone (`signoff run signoff/watnel_bias.toml`) settles in 0.50, 0.95 and 0.12 ms at the three corners on its extracted layout, and the shaper alone (`signoff run signoff/watnel_shaper.toml`) gives an intercept sigma of 4.14 and 4.34 mV at VINT = 0.3 and 0.8 V on its extracted layout. The full-scale current changes by +2.39% at VINT = 0.3 V and −2.33% at 0.8 V against 0.55 V at typical.
+@@RESULTS_PROSE@@
 
-![Tuning curve](doc/tuning.png)
+![Tuning curves at three corners](doc/tuning_corners.png)
 
-The tuning curve above was made by `make tuning` at the typical corner after the trim search, with the bias block and the shaper extracted from their layouts and the other blocks from their schematics. The hollow markers are the inputs 50 mV below the intercept, where the channel is silent.
+The markers are the tuning bench at each corner and the lines the model bench, both from the last `signoff run signoff/watnel.toml`. doc/datasheet.md is the user's guide to the channel.
 
 ## Quick start
 
@@ -73,40 +56,42 @@ To run the tests (the project's own unit tests, then the layouts drawn and `sign
 | VINT | analog input | 0.3 to 0.8 V | intercept; drives the n-wells of the pair's VINT half and a follower gate, under 3 pA |
 | RANGE | digital input | VSS or VDD | 1 selects the high range |
 | TRIM4..TRIM0 | digital inputs | VSS or VDD | rate trim, code 13 is nominal |
-| SPIKE | digital output | VSS or VDD | one pulse of 148 to 270 us per spike over the corners, drives a logic gate |
+| SPIKE | digital output | VSS or VDD | one pulse of @@SPIKE_RANGE@@ us per spike over the corners, drives a logic gate |
 
 VIN and VINT are not gate loads only. Each drives n-wells, whose junctions to the substrate and to the pair's sources leak picoamps in the operating range. With VIN far below VINT the pair's common source sits above the VIN wells and forward-biases them, so VIN sources up to 14.1 nA at VIN = 0 V, which drops 1.4 mV across the 100 kohm sensor resistance, and VINT draws under 3 pA. These come from `make pin-loads`, operating points of the extracted bias block and shaper at code 13 at the three corners with VINT = 0.3 and 0.8 V (worst at fast_hot and 0.8 V). The channel is silent there.
 
 ## Blocks
 
-Each block is one hand-written SPICE subcircuit in `cells/`, and `cells/watnel.spice` instantiates the five with estimated wire loads on the nets of the blocks not drawn yet. Biases travel between blocks as currents, and each client mirrors its current from its own diode-connected device.
+Each block is one hand-written SPICE subcircuit in `cells/`, and `cells/watnel.spice` instantiates the five. Biases travel between blocks as currents, and each client mirrors its current from its own diode-connected device.
 
 | Cell | Contents |
 |---|---|
 | watnel_bias | Weak-inversion beta multiplier (1:4 nfet_01v8 pair in a common-centroid array, 2.8 Mohm of res_high_po) with a capacitive start-up kick, a 5-bit trim of 0.61 to 1.54 times nominal built from unit legs, cascoded output mirrors and the RANGE switch on ib_leak. 20 nA per core branch, ib_tail 20 nA in both ranges. |
 | watnel_shaper | pfet_01v8_lvt well-input pair (four W=8 L=16 halves, each in its own n-well on VIN or VINT) on a 10 nA tail, gates on a follower from VINT, a rectifying nfet_01v8_lvt load, a bank of forty units that takes the excess current, and cascoded outputs of ten units (high range, 1.9 nA at full scale) and one unit (low range) selected by RANGE. |
-| watnel_membrane | Four 1.06 pF cap_mim_m3_1 units, a PMOS mirror of the shaper's output, a 1:10 long-channel leak mirrored from ib_leak and a long reset switch. |
-| watnel_schmitt | Current-starved threshold two V_GS above VSS (about 0.96 V at typical), with a switched sink for hysteresis, a starved gain stage and two half-starved inverters. |
+| watnel_membrane | Four 0.98 pF cap_mim_m3_1 units, a PMOS mirror of the shaper's output, a 1:10 long-channel leak mirrored from ib_leak and a long reset switch. |
+| watnel_schmitt | Current-starved threshold two V_GS above VSS (about 0.97 V at typical), with a switched sink for hysteresis, a starved gain stage held low by a 32 fF capacitor while the bias starts, and two half-starved inverters. |
 | watnel_oneshot | Cross-coupled NOR latch set by fire, a 1 nA ramp on a MIM capacitor against a VSS-referenced comparator that clears it, high-threshold buffers that start the reset only once the latch has flipped and empty the ramp only once set_b is well up, the reset driver and an unstarved output buffer. |
 
 RANGE scales the shaper's output mirror and ib_leak by ten, and leaves ib_tail and the pair's 10 nA tail the same in both ranges, so the steering has the same shape in both. At full scale the VINT side carries 85 to 86% of the tail at typical over VINT = 0.3 to 0.8 V (an operating point of the schematic). The pair's gates follow VINT one V_GS below it, so the steering and the full-scale current change little over the intercept range.
 
 ## Layout
 
-The bias block and the shaper are drawn by short klayout.db scripts in `layout/` (`make layout` writes `build/gds/`), and both pass signoff's DRC and LVS in `signoff/watnel_bias.toml` and `signoff/watnel_shaper.toml`. The channel's configuration simulates them from their extracted layouts (capacitance only). The membrane, Schmitt trigger and one-shot are not drawn yet.
+Every block is drawn by a short klayout.db script in `layout/`, and `layout/watnel.py` places the five drawn blocks and wires them into the channel's top cell, watnel, with every port labelled on metal. `make layout` writes them to `build/gds/`. Each block passes signoff's DRC and LVS in its own configuration, and the channel passes them as one cell in `signoff/watnel_channel.toml`, which measures rate_fs_high_extracted on the extracted top level.
 
-| Block | Size | Area |
-|---|---|---|
-| watnel_bias | 206.0 x 86.5 um | 17,821 um2 |
-| watnel_shaper | 148.4 x 46.2 um | 6,859 um2 |
+| Cell | Size | Area | Configuration |
+|---|---|---|---|
+| watnel_bias | 206.0 x 86.5 um | 17,821 um2 | `signoff/watnel_bias.toml` |
+| watnel_shaper | 148.4 x 46.2 um | 6,859 um2 | `signoff/watnel_shaper.toml` |
+| watnel_membrane | 142.8 x 37.4 um | 5,342 um2 | `signoff/watnel_membrane.toml` |
+| watnel_schmitt | 126.4 x 26.0 um | 3,289 um2 | `signoff/watnel_schmitt.toml` |
+| watnel_oneshot | 56.6 x 46.3 um | 2,624 um2 | `signoff/watnel_oneshot.toml` |
+| watnel (channel) | 206.0 x 221.9 um | 45,712 um2 | `signoff/watnel_channel.toml` |
 
-Sizes are printed by `make layout`, and the areas are signoff's area_um2 figures from the runs of the two configurations.
+Sizes are printed by `make layout`, and the areas are signoff's area_um2 figures from the runs of the configurations. The channel is larger than the sum of its blocks by the wiring channels between the rows of blocks.
 
-In the bias block the 1:4 NMOS pair is a common-centroid array, the trim and mirror units are drawn alike, and the reference resistor's legs sit side by side with a dummy leg at each side. In the shaper the four halves of the input pair sit in the order A B B A in separate wells of the same shape, with dummies at both ends, and the rectifying load's fingers share one centroid. Every port and the nets that benches reach (ngate and pgate in the bias block, tail, din and dref in the shaper) are labelled on metal in the top cell.
+In the bias block the 1:4 NMOS pair is a common-centroid array, the trim and mirror units are drawn alike, and the reference resistor's legs sit side by side with a dummy leg at each side. In the shaper the four halves of the input pair sit in the order A B B A in separate wells of the same shape, with dummies at both ends, and the rectifying load's fingers share one centroid. The membrane's leak output unit sits among its ten diode units, and the Schmitt trigger's input and diode stacks share one centroid. The nets that benches reach inside a block (ngate and pgate in the bias block, tail, din and dref in the shaper, set and set_b in the one-shot) are labelled in its top cell. In the channel no wire crosses a MIM capacitor, and fire leaves the Schmitt trigger on the side away from its sense node.
 
-![Bias block layout](doc/watnel_bias.png)
-
-![Shaper layout](doc/watnel_shaper.png)
+![Channel layout](doc/watnel.png)
 
 ## Benches and tests
 
@@ -119,11 +104,15 @@ Every whole-channel bench that measures a rate first searches the trim code as p
 | tuning | command | trim search, then 50 mV below the intercept and 60 to 300 mV above it in both ranges |
 | power | command | trim search, then ten periods at full scale, high range, with the mid-ramp supply current of every period |
 | jitter | command | trim search, then the input for 40 Hz (low range, or high range where the low range's full scale is under 40 Hz) and .noise of the membrane current |
+| model | command | trim search, the block benches at that code that give the model's parameters, then the model against the channel at 60 to 300 mV in both ranges (doc/model.md) |
 | intercept | deck | DC sweep of VIN −100 to +150 mV on the bias block, shaper and membrane with the reset held off, untrimmed |
 | startup | deck | bias block with its client diodes, supply ramps of 10 us and 1 ms |
 | schmitt, headroom, range_mirror, pin_loads | deck | the sweeps of doc/sweeps.md |
+| model_records | command | the model's records outside CI (doc/model.md) |
+| membrane, schmitt, oneshot | deck | each block's function alone at every corner, in its own configuration |
+| rate --top-level | command | the rate bench on the extracted channel, in `signoff/watnel_channel.toml` |
 
-The measurement code in `watnel/` has its own tests in `tests/`, run by pytest. Two planted faults are patches in `tests/faults/` that signoff applies to a copy: the start-up sense gate tied to the wrong node (schematic and drawing script, caught by reference_settling) and the reference resistor drawn with half its legs (caught by rate_fs_high_extracted).
+The measurement code in `watnel/` and the model in `model/` have their own tests in `tests/`, run by pytest. Three planted faults are patches in `tests/faults/` that signoff applies to a copy: the start-up sense gate tied to the wrong node (schematic and drawing script, caught by reference_settling), the reference resistor drawn with half its legs (caught by rate_fs_high_extracted) and the membrane's leak bias taken from the one-shot's line in the channel netlist (caught by model_agreement). The results of each are in doc/failures.md.
 
 ## Sweeps outside CI
 
@@ -135,10 +124,14 @@ The measurement code in `watnel/` has its own tests in `tests/`, run by pytest. 
 | `make pin-loads` | current that VIN sources and VINT draws with VIN at 0 V | doc/sweeps.md |
 | `make power-steps` | power at 10, 5 and 2 us maximum steps | doc/failures.md |
 | `make crossings` | each block's shortest bench at five crossing corners | doc/crossings.md |
-| `make layout-png` | pictures of the drawn blocks | doc/*.png |
+| `make model-records` | the model's tuning curve in 5 mV steps and its full-scale rate over temperature and supply at each corner | doc/model_records.md, doc/model_tuning.png, doc/model_temperature.png |
+| `make datasheet` | the results tables of the datasheet and this README, and the tuning curves at three corners, from the last signoff runs | doc/datasheet.md, doc/tuning_corners.png |
+| `make layout-png` | pictures of the drawn blocks and the channel | doc/*.png |
 
 ## Documents
 
+- `doc/datasheet.md`: the channel's datasheet.
+- `doc/model.md`: the rate model, its parameters and its records.
 - `doc/design_review.rst`: the review findings and the test or run that covers each.
 - `doc/failures.md`: the design failures met so far, with cause and fix.
 - `doc/sweeps.md`: the sweeps that run outside CI.

@@ -36,6 +36,8 @@ Each entry is a failure met while the channel was built, with its cause and the 
 
 **fire latched high at fast_hot, and idle current 3 nA at 70 C.** lvt PMOS devices in the gain stage and the starved inverters leaked 1 to 2 nA with their gates at VDD. They are now standard pfet_01v8.
 
+**A spike at power-up on the drawn Schmitt trigger.** With every block extracted, the channel spiked once 0.3 ms after the supply ramp at typical (silent_below_intercept read 2 at both VINT ends, one spike in each range), with VIN below the intercept. Wiring coupled the gain node toward vdd on the ramp (0.68 V 20 us in), and leakage through the starved supply device lifted it to 1.2 V while XMGN was not yet sinking. The hysteresis switch XMS was then on, so XMH pulled sense down as ib_schmitt rose, ahead of the slower pbias line, and fire latched high. A 32 fF MIM capacitor (4 x 4 um) from gain to vss now holds gain near 0.25 V until the bias is up, and gain still falls in under 30 us on its 2 nA sink. The silent bench reads 0 spikes at typical at both VINT ends.
+
 ## One-shot
 
 **Spike width sized on an unsettled bias.** The first block bench fired 20 us after start, before the 1 nA bias line had charged its gates, and read 277 us. The bench now ramps the supply and fires at 400 us, and the timing capacitor was resized on the settled bias.
@@ -72,6 +74,12 @@ Each entry is a failure met while the channel was built, with its cause and the 
 
 **Start-up fault not caught at fast_hot.** With the start-up sense gate tied to the wrong node, the reference starts from leakage alone. reference_settling catches it at typical (7.11 ms) and slow_cold (10 ms, the run length), but at fast_hot the leakage starts the loop within 0.42 ms, under the 2 ms limit. The design is not changed to catch it there.
 
+**MIM vias outside the top plate's enclosure.** The shared capacitor drawing spread its via3 cuts from 0.2 um inside the capm edge, which on the membrane's 23 um and the one-shot's 18 um plates left the outer cuts 0.005 and 0.055 um inside met4 against 0.065 um (KLayout rule m4.3, 912 and 88 errors). The cuts now start 0.3 um inside capm. The bias block's 10 um plate gets the same cut array as before.
+
+**Short-channel devices of the one-shot.** The shared device drawing put the source and drain metal of the L=0.25 buffers 0.04 um from the gate contact's metal against 0.14 um (m1.2), and their poly was too narrow around the gate contact (licon.8). The one-shot's script draws these two devices with a wider poly head and joins their source and drain on met2.
+
+**Fire chattered on the drawn Schmitt trigger.** In the first drawing of the Schmitt trigger, fire, firebar and inv2p ran in the wiring channel beside the gain stage's sense node, with 0.95, 1.05 and 1.8 fF of coupling. At tt, 70 C and 1.98 V the falling edge chattered (falls at 7.8521 and 7.8548 ms with a rise between), which the schematic does not do. The two inverters now have a row of their own, and fire leaves the assembled channel on the side away from sense, where the coupling is below 1 aF.
+
 ## Benches
 
 **Latch metastable in the operating point.** The whole-channel operating point settled on the one-shot latch's metastable point at slow_cold, and the channel then spiked 1 us into the run with the input below the intercept. The channel fixture now sets a `.nodeset` on the latch for its cleared state, the state in which the channel powers up.
@@ -83,3 +91,15 @@ Each entry is a failure met while the channel was built, with its cause and the 
 **A spike counted twice at ff, 70 C and 1.62 V.** In the first run of `make crossings` (core extracted), with a 20 us maximum step in the high-range runs, gear integration flipped the set latch 0.6 us into a spike, so the spike output fell and rose again 2 us later. The rate read 502 Hz at VINT = 0.3 V against 427 Hz from a 0.5 us run, with a range ratio of 10.4. The latch does not flip at 10, 5, 2 or 0.5 us. The high-range runs now use a 10 us step, at which the periods agree with the 0.5 us run within 0.3%. The low range keeps 50 us, where they agree with a 20 us run within 0.2%.
 
 **Power at three maximum steps.** `make power-steps` runs the power bench at typical and code 14 with 10, 5 and 2 us maximum steps, with the core extracted. Every one of the ten periods draws 108.2 nA mid-ramp at each step, and the power reads 195.7, 196.2 and 195.8 nW.
+
+**A spike split in two at 10 us.** With the core extracted and the other blocks from their schematics, the model bench's high-range run at 180 mV (typical, code 14, 10 us maximum step) showed a 3.2 us pulse and the whole spike 3.3 us after it, so the rate read 381.8 Hz where the tuning bench had read 253.1 Hz. The same deck at 5 and 1 us gives four whole spikes of 254 to 258 us, so the split comes from the integration. Every channel transient now checks its pulses, and a run with a pulse shorter than 50 us is repeated at half the step, at most twice. A split that stays would still reach the spike_pulse row.
+
+**The latch stuck at its midpoint on the extracted channel.** On the assembled, extracted channel the one-shot's latch was sometimes left with both nodes at 0.69 V as fire fell, even at a 1 us step, so a spike ended after about 10 us and one typical run read 395 Hz instead of 386 Hz. The top-level runs now set reltol to 1e-4 with 1 us (high range) and 5 us (low range) steps, at which every spike stays whole and the periods agree with a 0.2 us run within 0.05%.
+
+**One-shot bench stuck at power-up at fast_hot.** With the supply ramp written as one 10 us segment and a 10 us maximum step, the one-shot bench left the latch at 0.735 and 0.704 V for the first millisecond at fast_hot, and the same happened at 2 us. A 100 ns run shows the latch clear 5 us into the ramp. The bench writes the ramp as 20 segments of 0.5 us, which keeps the solver on the ramp, and all three corners then agree with 2 us and 100 ns runs within 2% in spike width.
+
+**Low-range spikes cut short at a 50 us step.** With every block extracted, the low range's spikes at fast_hot, 1.98 V and VINT = 0.3 V read 120 to 178 us within one run, against 180 us in the high range and 177 to 182 us at 20 and 10 us steps, because the one-shot's ramp tripped early between the solver's long steps. The low-range rate read 52.20 Hz against 52.00 Hz at 10 us, which put the range ratio 0.3% low. The full-scale runs of the rate rows now take 20 us in the low range (52.03 Hz), and the curve runs, whose figures have margins of percent, keep 50 us.
+
+**Trim code at the top of its range at slow_cold.** With every block extracted the membrane node carried 4.59 pF at typical against 4.32 pF on the schematic (the wiring, the Schmitt trigger's input and the MIM units' own perimeter), and the Schmitt trigger's trip delay grew from 12 to about 40 us. The searched codes rose to 17, 31 and 6 at typical, slow_cold and fast_hot, so a slower die at slow_cold could not have been trimmed up to 375 Hz. The membrane's MIM units went from 23 x 23 to 22 x 22 um, and the codes are 14, 27 and 3.
+
+**Range ratio under its centred floor at fast_hot.** With every block extracted the range ratio read 8.79 at fast_hot, 1.98 V and VINT = 0.3 V, against the project row's 8.8. The longer trip delay lengthens the refractory time that both ranges share, which pulls the ratio down, and the smaller membrane then moved fast_hot to code 3, where the one-shot's current and with it the spike width follow the lower code (8.75). The one-shot's ramp capacitor went from 18 x 18.3 to 16 x 16 um (660 to 525 fF), and with the low range at a 20 us step the ratio reads 8.82 there.

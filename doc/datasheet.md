@@ -1,0 +1,103 @@
+# Watnel afferent channel
+
+Watnel turns the voltage of one mechanoreceptor into spikes for a prosthetic-hand controller. It is a leaky integrate-and-fire channel in SKY130: a shaper compares the sensor voltage VIN with an intercept VINT and passes a current to a membrane capacitor only above the intercept, a Schmitt trigger fires when the membrane reaches its threshold, and a one-shot emits a spike of about a quarter of a millisecond on SPIKE and empties the membrane. The rate rises with VIN − VINT from the intercept to full scale, 300 mV above it. RANGE selects a high range of about 375 Hz or a low range of about 42 Hz at full scale, and a 5-bit trim sets every bias current of the channel once per die.
+
+The channel is one cell, watnel, of 206 x 221 um, with no clock and no logic. It draws about @@POWER@@ nW at high-range full scale.
+
+## Pins
+
+| Pin | Direction | Range | Description |
+|---|---|---|---|
+| VDD | supply | 1.62 to 1.98 V | supply |
+| VSS | ground | 0 V | ground and substrate |
+| VIN | analog input | 0 V to VDD | sensor voltage, from a source of up to 100 kohm |
+| VINT | analog input | 0.3 to 0.8 V | intercept |
+| RANGE | digital input | VSS or VDD | VDD selects the high range |
+| TRIM4..TRIM0 | digital inputs | VSS or VDD | rate trim code, TRIM4 the most significant bit |
+| SPIKE | digital output | VSS or VDD | one pulse per spike, for one logic-gate input |
+
+VIN and VINT drive the n-wells of the shaper's input pair and the gate of a follower. In the operating range they draw picoamps. With VIN far below VINT the VIN wells are forward-biased and VIN sources up to 14 nA at VIN = 0 V, which drops 1.4 mV across a 100 kohm sensor. The channel is silent there.
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | 0 to 70 C |
+| Intercept VINT | 0.3 to 0.8 V |
+| Full scale | VIN = VINT + 300 mV |
+| Sensor source resistance | 100 kohm |
+| SPIKE load | one logic-gate input (an inverter sized as sky130_fd_sc_hd__inv_1) and 5 fF |
+| RANGE and TRIM | static, driven from VSS or VDD |
+
+## Characteristics
+
+The table gives every row of the channel's sign-off, with the worst figure at each corner (the range where the row has a lower and an upper limit), from the last `signoff run` of each configuration. Typical is tt, 27 C and 1.8 V, slow_cold is ss, 0 C and 1.62 V with resistors and MIM high, and fast_hot is ff, 70 C and 1.98 V with resistors and MIM low. The rate rows run at both supply ends and both intercept ends at each corner. Every rate figure is taken after the trim search described under Trimming. The Source column says which netlist was simulated: the channel's configuration simulates the five blocks from their extracted layouts under the hand-written top level, the assembled channel's configuration simulates the extracted channel, and each block's own configuration its extracted block. A limit is the specification's, and the last four rows of the channel's configuration are the project's own. A dash marks a corner that the row does not run.
+
+<!-- begin results: written by python3 -m watnel.datasheet from the last signoff runs -->
+<!-- end results -->
+
+## Tuning curves
+
+![Tuning curves at three corners](tuning_corners.png)
+
+The markers are the transistor-level tuning bench of the last `signoff run signoff/watnel.toml` (every block extracted) at VINT = 0.55 V, and the lines are the model bench's predictions at the same corner and code. The rate rises by at least 5% of full scale for every 60 mV step (the tuning_step row). Below the intercept the channel is silent (silent_below_intercept, 0.5 s at VIN = VINT − 50 mV in both ranges).
+
+![Model tuning curves](model_tuning.png)
+
+The fine curves above come from the model alone (`make model-records`), with the model built from block benches at each corner's searched code.
+
+## Rate over temperature and supply
+
+![Full-scale rate over temperature](model_temperature.png)
+
+The die is trimmed once at 27 C and 1.8 V, and the full-scale rate then follows the reference's temperature slope and the threshold's drift. The curves come from the model (`make model-records`), built from block benches at each temperature and supply with the code kept. The table in doc/model_records.md lists every point.
+
+## Intercept
+
+The intercept is the VIN at which the membrane's DC level crosses VDD/2, which is where the channel starts to fire. The leak holds it a little above VINT, and mismatch of the shaper's input pair, its rectifying load, the output mirror, the membrane's copy and the leak mirror spreads it from die to die. The channel is not trimmed for it.
+
+| Figure | Value | Source |
+|---|---|---|
+@@INTERCEPT_ROWS@@
+
+## Power
+
+@@POWER_TEXT@@
+
+## Trimming
+
+One 5-bit code on TRIM4..TRIM0 scales every bias current of the channel, and with it both ranges' full-scale rates, by 0.61 + 0.03 × code times the nominal current (code 13 is nominal, code 0 gives 0.61 and code 31 gives 1.54). The bits weigh 0.48, 0.24, 0.12, 0.06 and 0.03 from TRIM4 down. Trim each die once at test, at 27 C and 1.8 V with VINT = 0.55 V, RANGE high and VIN at full scale: search for the code whose rate is nearest 375 Hz, for example by bisection followed by a comparison of the two neighbouring codes, as the sign-off benches do. Keep that code for every intercept, supply and temperature. The codes that this search gave on the simulated corners are below.
+
+| Corner | Code | Rate at the code, 27 C, 1.8 V (Hz) |
+|---|---|---|
+@@TRIM_ROWS@@
+
+A die that needs more than code 31 cannot reach 375 Hz. Its rate is then lower, and the rows above still hold at slow_cold with the code at 31.
+
+## Layout
+
+The channel is one cell, watnel, drawn by `layout/watnel.py` from the five drawn blocks. Every port is labelled on metal in the top cell. TRIM4..TRIM0 and RANGE are on the lower edge, VDD, VSS, VIN and VINT on the left edge and SPIKE on the right edge.
+
+| Cell | Size | Area |
+|---|---|---|
+| watnel_bias | 206.0 x 86.5 um | 17,821 um2 |
+| watnel_shaper | 148.4 x 46.2 um | 6,859 um2 |
+| watnel_membrane | 142.8 x 37.4 um | 5,342 um2 |
+| watnel_schmitt | 126.4 x 26.0 um | 3,289 um2 |
+| watnel_oneshot | 56.6 x 46.3 um | 2,624 um2 |
+| watnel (channel) | 206.0 x 221.9 um | 45,712 um2 |
+
+![Channel layout](watnel.png)
+
+## Using the channel
+
+Set VINT to the sensor voltage below which the channel must stay silent. The channel starts to fire a few tens of millivolts above VINT and reaches full scale 300 mV above it, so keep the sensor's useful span within those 300 mV. VINT needs no current, so a shared resistor ladder or DAC can drive the intercepts of many channels.
+
+Choose RANGE for the rate that the decoder expects. The high range gives about 375 Hz at full scale and the low range about a ninth of it. The spike width is the same in both ranges, so the low range is not exactly a tenth of the high one (the range ratio is about 8.8 to 9.0).
+
+Drive SPIKE into one logic gate. Each spike is a pulse of @@SPIKE_RANGE@@ us over the corners, and the channel is refractory for that time. The channel needs no clock and no reset. After a 10 us supply ramp it comes up silent at every corner: the silent bench counts no spike from the ramp on, including the time in which the reference starts (under 1 ms).
+
+## Model
+
+A Python model in `model/` predicts the rate from block benches at each corner and the searched code (doc/model.md). It agrees with the transistors within the model_agreement figures of the results table, and it gives the records above that are too long to simulate whole.
