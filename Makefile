@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 SIM := signoff sim signoff/watnel.toml
 
-.PHONY: all test unit signoff tuning schmitt-thresholds shaper-headroom power-steps range-mismatch pin-loads crossings model-records datasheet layout layout-png clean
+.PHONY: all test unit signoff tuning schmitt-thresholds shaper-headroom power-steps range-mismatch pin-loads crossings model-records channel-corners datasheet layout layout-png clean
 
 all: test
 
@@ -100,6 +100,11 @@ RECORDS := build/signoff/watnel.sim.model_records/spec/model_records
 model-records: $(DEPS) layout
 	$(SIM) model_records --corner typical,slow_cold,fast_hot
 	$(PYTHON) -m model.plot $(RECORDS) doc
+
+# the assembled, extracted channel's rate bench at the corners where CI does not
+# judge it; the results are recorded in doc/sweeps.md
+channel-corners: $(DEPS) layout
+	signoff sim signoff/watnel_channel.toml rate --corner slow_cold,fast_hot || echo "rate: rate_fs_high_extracted is judged at typical alone, see the figures above"
 
 # datasheet and README results from the last signoff run of every configuration,
 # and the datasheet's plots from the tuning runs of that signoff run

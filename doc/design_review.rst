@@ -29,10 +29,11 @@ when none is; the ``make`` targets are described in the README.
        spent before any process spread.
      - Risks rate_fs_high and rate_fs_low.
      - 375 Hz is the target at code 13. C_m is sized from the measured upper
-       threshold (0.961 V at typical) to four 1.06 pF MIM units, and the spike
-       width is about 10% of the period.
-     - The rate bench prints the searched code, 14 at typical (extracted
-       core), within 13 plus or minus two.
+       threshold (0.96 V at typical) and the extracted node's own capacitance
+       to four 0.98 pF MIM units (4.2 pF on the node in all), and the spike
+       is about 9% of the period.
+     - The rate bench prints the searched code, 13 at typical with every
+       block extracted, within 13 plus or minus two.
    * - R2
      - A 4-bit trim could not reach the current that high resistors and high
        MIM need, and a plain binary search ends up to a whole step off.
@@ -41,7 +42,7 @@ when none is; the ``make`` targets are described in the README.
        steps, built from repeated units. The search bisects for the first code
        at or above 375 Hz, then simulates both neighbours and keeps the nearer,
        in at most eight simulations.
-     - The rate bench prints code 28 at slow_cold and 4 at
+     - The rate bench prints code 26 at slow_cold and 3 at
        fast_hot, inside 1 to 30. ``tests/test_trim.py`` drives the search with
        known monotonic rate tables, both ends of the code range, targets beyond
        it, ties and a falling table.
@@ -74,7 +75,7 @@ when none is; the ``make`` targets are described in the README.
      - The model bench runs the trim search, then feeds every block bench
        from the bias block at that code, at the corner's supply and
        temperature, and builds the model from those benches alone.
-     - The model bench in ``signoff``: model_agreement @@MA@@ at typical,
+     - The model bench in ``signoff``: model_agreement reads 1.11, 0.73 and 1.72% at typical,
        slow_cold and fast_hot (doc/model.md).
    * - R7
      - Settling judged against the run's own end passes a reference that never
@@ -97,7 +98,7 @@ when none is; the ``make`` targets are described in the README.
        both ranges and reports the worse.
      - ``tests/test_measure.py`` and ``tests/test_post.py`` (zero rate, dead
        low range). The planted fault ``tests/faults/leak_wiring.patch`` in
-       ``signoff``: model_agreement reads @@FAULT@@ at typical, slow_cold and
+       ``signoff``: model_agreement reads 58.3, 54.4 and 70.9% at typical, slow_cold and
        fast_hot, the low range worst.
    * - R9
      - In the low range the rate rises by well under 1% near full scale, close
@@ -116,7 +117,7 @@ when none is; the ``make`` targets are described in the README.
        and extraction, and rate_fs_high_extracted is measured on that
        extracted top level.
      - ``signoff run signoff/watnel_channel.toml``: DRC and LVS pass on the
-       channel as one cell, and rate_fs_high_extracted reads @@EXTRACTED@@ at
+       channel as one cell, and rate_fs_high_extracted reads 379.1 and 363.5 Hz at
        VINT = 0.3 and 0.8 V.
    * - S2
      - rising passes an on/off channel, and the first cut's curve was flat over
@@ -141,7 +142,7 @@ when none is; the ``make`` targets are described in the README.
        from VINT. At full scale the VINT side carries 85 to 86% of the tail at
        typical.
      - tuning_step in ``signoff`` at every corner with VINT = 0.3 and 0.8 V
-       (smallest step 12.7% of full scale, 13.7% at
+       (smallest step 12.8% of full scale, 13.6% at
        typical).
    * - T2
      - The ramp was emptied from set_n, which moves first on a clear, so the
@@ -169,7 +170,7 @@ when none is; the ``make`` targets are described in the README.
      - Blocks intercept_sigma.
      - The pair has 256 um2 of gate per side and the load 160 um2 per device,
        and the intercept bench sweeps from −100 to +150 mV around VINT.
-     - intercept_sigma at both VINT ends, 4.47 and 4.68 mV in ``signoff``
+     - intercept_sigma at both VINT ends, 4.81 and 5.05 mV in ``signoff``
        and 4.14 and 4.34 mV on the extracted shaper alone in
        ``signoff/watnel_shaper.toml``.
    * - T5
@@ -287,7 +288,7 @@ when none is; the ``make`` targets are described in the README.
        and slow_cold sat at the top of the trim.
      - Left no trim headroom at slow_cold.
      - The membrane's MIM units went from 23 x 23 to 22 x 22 um.
-     - The rate bench in ``signoff`` prints the codes, @@CODES@@ at typical,
+     - The rate bench in ``signoff`` prints the codes, 13, 26 and 3 at typical,
        slow_cold and fast_hot.
    * - E4
      - With every block extracted the range ratio read 8.79 at fast_hot,
@@ -298,7 +299,7 @@ when none is; the ``make`` targets are described in the README.
      - Missed range_ratio_centred.
      - The one-shot's ramp capacitor is 525 fF instead of 660 fF, and the
        rate rows' low-range runs take a 20 us step.
-     - range_ratio_centred in ``signoff`` (@@RATIO@@ at fast_hot).
+     - range_ratio_centred in ``signoff`` (8.82 at fast_hot).
 
 The reader of the spread shaper also worked these cases, which held: tuning
 steps of at least 13% of full scale in both ranges, silence below the

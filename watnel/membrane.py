@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from watnel import measure
+from watnel import measure, post
 
 # cap_mim_m3_1 area (F/um2) and perimeter (F/um) densities at each cap corner of the kit
 MIM_DENSITY = {
@@ -151,17 +151,14 @@ def main(argv=None):
         print("usage: python3 -m watnel.membrane (reads $SIGNOFF_DIR and $SIGNOFF_CAP)", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    cap_corner = os.environ.get("SIGNOFF_CAP")
-    try:
+
+    def compute():
+        cap_corner = os.environ.get("SIGNOFF_CAP")
         if not cap_corner:
             raise measure.MeasurementError("SIGNOFF_CAP is not set")
-        figures = figures_membrane(folder, cap_corner)
-    except (measure.MeasurementError, KeyError) as error:
-        print(f"membrane: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return figures_membrane(folder, cap_corner)
+
+    return post.report("membrane", compute)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from watnel import measure
+from watnel import measure, post
 
 TRACE = "oneshot.txt"
 SET = "v(xoneshot.set)"
@@ -117,14 +117,7 @@ def main(argv=None):
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     print(f"oneshot: reading {folder / TRACE}", file=sys.stderr)
-    try:
-        values = figures(folder)
-    except measure.MeasurementError as error:
-        print(f"oneshot: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.report("oneshot", lambda: figures(folder))
 
 
 if __name__ == "__main__":

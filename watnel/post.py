@@ -102,20 +102,25 @@ BENCHES = {
 }
 
 
+def report(bench, compute):
+    """Print the figures that compute() returns, or its error, and give the exit status."""
+    try:
+        figures = compute()
+    except (measure.MeasurementError, KeyError) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0] not in BENCHES:
         print(f"usage: python3 -m watnel.post {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = BENCHES[argv[0]](folder)
-    except (measure.MeasurementError, KeyError) as error:
-        print(f"{argv[0]}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(argv[0], lambda: BENCHES[argv[0]](folder))
 
 
 if __name__ == "__main__":

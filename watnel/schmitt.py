@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from watnel import measure
+from watnel import measure, post
 
 TRACE = "schmitt_function.txt"
 COLUMNS = ("time", "v(vmem)", "v(fire)", "v(vdd)")
@@ -93,14 +93,7 @@ def main(argv=None):
         print("usage: python3 -m watnel.schmitt", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        values = figures(read(folder))
-    except measure.MeasurementError as error:
-        print(f"schmitt: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.report("schmitt", lambda: figures(read(folder)))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 # Watnel
 
-Watnel is a leaky integrate-and-fire afferent channel for the tactile front end of a prosthetic-hand controller chip, built in SKY130 from sky130_fd_pr devices. It turns the voltage of one mechanoreceptor (VIN) into digital spikes (SPIKE). The channel stays silent while VIN is below the intercept set on VINT (0.3 to 0.8 V) and fires at a rate that rises with VIN − VINT up to full scale, 300 mV above the intercept. RANGE selects the high range (375 Hz at full scale) or the low range (a tenth of the membrane current), and TRIM4..TRIM0 trim every bias current once per die. The intercept-shaping stage is a well-input PMOS pair that steers its tail through the body effect over the whole 300 mV, with a rectifying load that passes current to the membrane only above the intercept. The whole channel runs the high range at full scale on about @@POWER@@ nW, and a Python model built from block benches predicts its rate within @@MODEL_WORST@@% of full scale at every corner.
+Watnel is a leaky integrate-and-fire afferent channel for the tactile front end of a prosthetic-hand controller chip, built in SKY130 from sky130_fd_pr devices. It turns the voltage of one mechanoreceptor (VIN) into digital spikes (SPIKE). The channel stays silent while VIN is below the intercept set on VINT (0.3 to 0.8 V) and fires at a rate that rises with VIN − VINT up to full scale, 300 mV above the intercept. RANGE selects the high range (375 Hz at full scale) or the low range (a tenth of the membrane current), and TRIM4..TRIM0 trim every bias current once per die. The intercept-shaping stage is a well-input PMOS pair that steers its tail through the body effect over the whole 300 mV, with a rectifying load that passes current to the membrane only above the intercept. The whole channel runs the high range at full scale on about 193 nW, and a Python model built from block benches predicts its rate within 1.7% of full scale at every corner.
 
 ```
                      RANGE   TRIM4..TRIM0
@@ -24,9 +24,34 @@ Watnel is a leaky integrate-and-fire afferent channel for the tactile front end 
 The table below gives every row of the sign-off with its worst figure at each corner, from the last `signoff run` of each configuration in `signoff/`. It is written by `make datasheet`, which writes the same table into the datasheet. Typical is tt, 27 C and 1.8 V, slow_cold is ss, 0 C and 1.62 V with resistors and MIM high, and fast_hot is ff, 70 C and 1.98 V with resistors and MIM low. Every rate is measured after the trim search. In the channel's configuration (`signoff/watnel.toml`) every block is simulated from its extracted layout (capacitance only) under the hand-written top level, and the assembled channel's configuration (`signoff/watnel_channel.toml`) simulates the extracted channel. The limits are the specification's, and tuning_step, range_ratio_centred, spike_pulse and fs_current_vint are the project's own rows.
 
 <!-- begin results: written by python3 -m watnel.datasheet from the last signoff runs -->
+| Row | Limit | Unit | typical | slow_cold | fast_hot | Source | Run |
+|---|---|---|---|---|---|---|---|
+| rate_fs_high_extracted | ≥ 300 and ≤ 408 | Hz | 363.7 to 379.7 | – | – | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| rate_fs_high | ≥ 240 and ≤ 520 | Hz | 351.5 to 392.9 | 323.6 to 366.1 | 416.8 to 457.6 | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| rate_fs_low | ≥ 30 and ≤ 60 | Hz | 39.26 to 44.18 | 36 to 41.07 | 46.92 to 51.87 | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| range_ratio | ≥ 8 and ≤ 12 |  | 8.895 to 8.954 | 8.915 to 8.991 | 8.823 to 8.884 | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| silent_below_intercept | ≤ 0 |  | 0 | 0 | 0 | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| intercept_sigma, sigma of 30 mismatch samples | ≤ 15 | mV | 5.048 | – | – | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| reference_settling | ≤ 2 | ms | 0.5025 | 0.9533 | 0.1198 | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| power_high_fs | ≤ 450 | nW | 192.9 | – | – | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| model_agreement | ≤ 5 | % | 1.111 | 0.7288 | 1.718 | model against the extracted blocks | signoff run signoff/watnel.toml |
+| function_typical | ≥ 1 |  | 1 | – | – | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| function_corners | ≥ 1 |  | 1 | 1 | 1 | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| energy_per_spike (stretch) | ≤ 1.2 | nJ | 0.5189 | – | – | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| isi_jitter (stretch) | ≤ 1 | % | 0.08619 | 0.1702 | 0.08653 | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| tuning_step | ≥ 5 | % of full scale | 13.64 | 12.79 | 14.62 | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| range_ratio_centred | ≥ 8.8 |  | 8.895 | 8.915 | 8.823 | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| spike_pulse | ≥ 50 | us | 220.4 | 243.6 | 171.4 | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| fs_current_vint | ≤ 3 | % | 2.394 | 2.596 | 2.156 | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| rate_fs_high_extracted | ≥ 300 and ≤ 408 | Hz | 363.5 to 379.1 | – | – | extracted channel | signoff run signoff/watnel_channel.toml |
+| reference_settling | ≤ 2 | ms | 0.5025 | 0.9533 | 0.1198 | extracted block | signoff run signoff/watnel_bias.toml |
+| intercept_sigma, sigma of 30 mismatch samples | ≤ 15 | mV | 4.338 | – | – | extracted block | signoff run signoff/watnel_shaper.toml |
+| function_corners | ≥ 1 |  | 1 | 1 | 1 | extracted block | signoff run signoff/watnel_membrane.toml |
+| function_corners | ≥ 1 |  | 1 | 1 | 1 | extracted block | signoff run signoff/watnel_schmitt.toml |
+| function_corners | ≥ 1 |  | 1 | 1 | 1 | extracted block | signoff run signoff/watnel_oneshot.toml |
 <!-- end results -->
 
-@@RESULTS_PROSE@@
+The assembled channel, extracted as one cell, reads 379.1 and 363.5 Hz at full scale in the high range at typical (VINT = 0.3 and 0.8 V), inside the specification's 300 to 408 Hz. The model, built from block benches at each corner's searched code, agrees with the transistors within 1.11, 0.73 and 1.72% of full scale at typical, slow_cold and fast_hot (doc/model.md). The trim search chose codes 13, 26 and 3. The planted faults are caught as doc/failures.md records: the leak-wiring fault at every corner, the resistor fault at typical, where its row runs, and the start-up fault at typical and slow_cold but not at fast_hot.
 
 ![Tuning curves at three corners](doc/tuning_corners.png)
 
@@ -56,7 +81,7 @@ To run the tests (the project's own unit tests, then the layouts drawn and `sign
 | VINT | analog input | 0.3 to 0.8 V | intercept; drives the n-wells of the pair's VINT half and a follower gate, under 3 pA |
 | RANGE | digital input | VSS or VDD | 1 selects the high range |
 | TRIM4..TRIM0 | digital inputs | VSS or VDD | rate trim, code 13 is nominal |
-| SPIKE | digital output | VSS or VDD | one pulse of @@SPIKE_RANGE@@ us per spike over the corners, drives a logic gate |
+| SPIKE | digital output | VSS or VDD | one pulse of 171 to 282 us per spike over the corners, drives a logic gate |
 
 VIN and VINT are not gate loads only. Each drives n-wells, whose junctions to the substrate and to the pair's sources leak picoamps in the operating range. With VIN far below VINT the pair's common source sits above the VIN wells and forward-biases them, so VIN sources up to 14.1 nA at VIN = 0 V, which drops 1.4 mV across the 100 kohm sensor resistance, and VINT draws under 3 pA. These come from `make pin-loads`, operating points of the extracted bias block and shaper at code 13 at the three corners with VINT = 0.3 and 0.8 V (worst at fast_hot and 0.8 V). The channel is silent there.
 
@@ -69,7 +94,7 @@ Each block is one hand-written SPICE subcircuit in `cells/`, and `cells/watnel.s
 | watnel_bias | Weak-inversion beta multiplier (1:4 nfet_01v8 pair in a common-centroid array, 2.8 Mohm of res_high_po) with a capacitive start-up kick, a 5-bit trim of 0.61 to 1.54 times nominal built from unit legs, cascoded output mirrors and the RANGE switch on ib_leak. 20 nA per core branch, ib_tail 20 nA in both ranges. |
 | watnel_shaper | pfet_01v8_lvt well-input pair (four W=8 L=16 halves, each in its own n-well on VIN or VINT) on a 10 nA tail, gates on a follower from VINT, a rectifying nfet_01v8_lvt load, a bank of forty units that takes the excess current, and cascoded outputs of ten units (high range, 1.9 nA at full scale) and one unit (low range) selected by RANGE. |
 | watnel_membrane | Four 0.98 pF cap_mim_m3_1 units, a PMOS mirror of the shaper's output, a 1:10 long-channel leak mirrored from ib_leak and a long reset switch. |
-| watnel_schmitt | Current-starved threshold two V_GS above VSS (about 0.97 V at typical), with a switched sink for hysteresis, a starved gain stage held low by a 32 fF capacitor while the bias starts, and two half-starved inverters. |
+| watnel_schmitt | Current-starved threshold two V_GS above VSS (about 0.96 V at typical), with a switched sink for hysteresis, a starved gain stage held low by a 32 fF capacitor while the bias starts, and two half-starved inverters. |
 | watnel_oneshot | Cross-coupled NOR latch set by fire, a 1 nA ramp on a MIM capacitor against a VSS-referenced comparator that clears it, high-threshold buffers that start the reset only once the latch has flipped and empty the ramp only once set_b is well up, the reset driver and an unstarved output buffer. |
 
 RANGE scales the shaper's output mirror and ib_leak by ten, and leaves ib_tail and the pair's 10 nA tail the same in both ranges, so the steering has the same shape in both. At full scale the VINT side carries 85 to 86% of the tail at typical over VINT = 0.3 to 0.8 V (an operating point of the schematic). The pair's gates follow VINT one V_GS below it, so the steering and the full-scale current change little over the intercept range.
@@ -82,10 +107,10 @@ Every block is drawn by a short klayout.db script in `layout/`, and `layout/watn
 |---|---|---|---|
 | watnel_bias | 206.0 x 86.5 um | 17,821 um2 | `signoff/watnel_bias.toml` |
 | watnel_shaper | 148.4 x 46.2 um | 6,859 um2 | `signoff/watnel_shaper.toml` |
-| watnel_membrane | 142.8 x 37.4 um | 5,342 um2 | `signoff/watnel_membrane.toml` |
+| watnel_membrane | 142.8 x 36.4 um | 5,199 um2 | `signoff/watnel_membrane.toml` |
 | watnel_schmitt | 126.4 x 26.0 um | 3,289 um2 | `signoff/watnel_schmitt.toml` |
-| watnel_oneshot | 56.6 x 46.3 um | 2,624 um2 | `signoff/watnel_oneshot.toml` |
-| watnel (channel) | 206.0 x 221.9 um | 45,712 um2 | `signoff/watnel_channel.toml` |
+| watnel_oneshot | 56.6 x 45.8 um | 2,596 um2 | `signoff/watnel_oneshot.toml` |
+| watnel (channel) | 206.0 x 221.4 um | 45,610 um2 | `signoff/watnel_channel.toml` |
 
 Sizes are printed by `make layout`, and the areas are signoff's area_um2 figures from the runs of the configurations. The channel is larger than the sum of its blocks by the wiring channels between the rows of blocks.
 
@@ -95,7 +120,7 @@ In the bias block the 1:4 NMOS pair is a common-centroid array, the trim and mir
 
 ## Benches and tests
 
-Every whole-channel bench that measures a rate first searches the trim code as production test would: at 27 C, 1.8 V and VINT = 0.55 V with the corner's process, resistor and capacitor models, a binary search on the high-range full-scale rate (target 375 Hz), finished by simulating both neighbouring codes and keeping the nearer, at most eight simulations. It prints the code, then measures at the corner's own supply and temperature and the row's VINT. Runs at low inputs are sized from the predicted charge time (the first charge plus two intervals), and a run that still holds fewer than three spikes is repeated once, longer. The channel fixture (`benches/channel_fixture.spice`) ramps the supply at the start of every run, drives VIN from a source behind 100 kohm, RANGE and TRIM through 1 kohm with 10 ns edges, and loads SPIKE with an inverter sized as sky130_fd_sc_hd__inv_1 plus 5 fF. A rate is 0 when no spike occurs.
+Every whole-channel bench that measures a rate first searches the trim code as production test would: at 27 C, 1.8 V and VINT = 0.55 V with the corner's process, resistor and capacitor models, a binary search on the high-range full-scale rate (target 375 Hz), finished by simulating both neighbouring codes and keeping the nearer, at most eight simulations. It prints the code, then measures at the corner's own supply and temperature and the row's VINT. Runs at low inputs are sized from the predicted charge time (the first charge plus two intervals), and a run that still holds fewer than three spikes is repeated once, longer. The channel fixture (`benches/channel_fixture.spice`) ramps the supply at the start of every run, drives VIN from a source behind 100 kohm, RANGE and TRIM through 1 kohm with 10 ns edges, and loads SPIKE with an inverter sized as sky130_fd_sc_hd__inv_1 plus 5 fF. A rate is 0 when no spike occurs. The transients use gear integration with reltol 1e-4 and maximum steps of 10 us (high range) and 50 us (low range, 20 us in the full-scale runs of the rate rows), and a run that shows a pulse under 50 us, a spike split by the solver, is repeated at half the step, at most twice.
 
 | Bench | Kind | What it runs |
 |---|---|---|
@@ -124,6 +149,7 @@ The measurement code in `watnel/` and the model in `model/` have their own tests
 | `make pin-loads` | current that VIN sources and VINT draws with VIN at 0 V | doc/sweeps.md |
 | `make power-steps` | power at 10, 5 and 2 us maximum steps | doc/failures.md |
 | `make crossings` | each block's shortest bench at five crossing corners | doc/crossings.md |
+| `make channel-corners` | the assembled, extracted channel's rate bench at slow_cold and fast_hot | doc/sweeps.md |
 | `make model-records` | the model's tuning curve in 5 mV steps and its full-scale rate over temperature and supply at each corner | doc/model_records.md, doc/model_tuning.png, doc/model_temperature.png |
 | `make datasheet` | the results tables of the datasheet and this README, and the tuning curves at three corners, from the last signoff runs | doc/datasheet.md, doc/tuning_corners.png |
 | `make layout-png` | pictures of the drawn blocks and the channel | doc/*.png |

@@ -2,7 +2,7 @@
 
 Watnel turns the voltage of one mechanoreceptor into spikes for a prosthetic-hand controller. It is a leaky integrate-and-fire channel in SKY130: a shaper compares the sensor voltage VIN with an intercept VINT and passes a current to a membrane capacitor only above the intercept, a Schmitt trigger fires when the membrane reaches its threshold, and a one-shot emits a spike of about a quarter of a millisecond on SPIKE and empties the membrane. The rate rises with VIN − VINT from the intercept to full scale, 300 mV above it. RANGE selects a high range of about 375 Hz or a low range of about 42 Hz at full scale, and a 5-bit trim sets every bias current of the channel once per die.
 
-The channel is one cell, watnel, of 206 x 221 um, with no clock and no logic. It draws about @@POWER@@ nW at high-range full scale.
+The channel is one cell, watnel, of 206 x 221 um, with no clock and no logic. It draws about 193 nW at high-range full scale.
 
 ## Pins
 
@@ -35,6 +35,31 @@ VIN and VINT drive the n-wells of the shaper's input pair and the gate of a foll
 The table gives every row of the channel's sign-off, with the worst figure at each corner (the range where the row has a lower and an upper limit), from the last `signoff run` of each configuration. Typical is tt, 27 C and 1.8 V, slow_cold is ss, 0 C and 1.62 V with resistors and MIM high, and fast_hot is ff, 70 C and 1.98 V with resistors and MIM low. The rate rows run at both supply ends and both intercept ends at each corner. Every rate figure is taken after the trim search described under Trimming. The Source column says which netlist was simulated: the channel's configuration simulates the five blocks from their extracted layouts under the hand-written top level, the assembled channel's configuration simulates the extracted channel, and each block's own configuration its extracted block. A limit is the specification's, and the last four rows of the channel's configuration are the project's own. A dash marks a corner that the row does not run.
 
 <!-- begin results: written by python3 -m watnel.datasheet from the last signoff runs -->
+| Row | Limit | Unit | typical | slow_cold | fast_hot | Source | Run |
+|---|---|---|---|---|---|---|---|
+| rate_fs_high_extracted | ≥ 300 and ≤ 408 | Hz | 363.7 to 379.7 | – | – | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| rate_fs_high | ≥ 240 and ≤ 520 | Hz | 351.5 to 392.9 | 323.6 to 366.1 | 416.8 to 457.6 | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| rate_fs_low | ≥ 30 and ≤ 60 | Hz | 39.26 to 44.18 | 36 to 41.07 | 46.92 to 51.87 | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| range_ratio | ≥ 8 and ≤ 12 |  | 8.895 to 8.954 | 8.915 to 8.991 | 8.823 to 8.884 | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| silent_below_intercept | ≤ 0 |  | 0 | 0 | 0 | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| intercept_sigma, sigma of 30 mismatch samples | ≤ 15 | mV | 5.048 | – | – | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| reference_settling | ≤ 2 | ms | 0.5025 | 0.9533 | 0.1198 | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| power_high_fs | ≤ 450 | nW | 192.9 | – | – | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| model_agreement | ≤ 5 | % | 1.111 | 0.7288 | 1.718 | model against the extracted blocks | signoff run signoff/watnel.toml |
+| function_typical | ≥ 1 |  | 1 | – | – | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| function_corners | ≥ 1 |  | 1 | 1 | 1 | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| energy_per_spike (stretch) | ≤ 1.2 | nJ | 0.5189 | – | – | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| isi_jitter (stretch) | ≤ 1 | % | 0.08619 | 0.1702 | 0.08653 | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| tuning_step | ≥ 5 | % of full scale | 13.64 | 12.79 | 14.62 | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| range_ratio_centred | ≥ 8.8 |  | 8.895 | 8.915 | 8.823 | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| spike_pulse | ≥ 50 | us | 220.4 | 243.6 | 171.4 | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| fs_current_vint | ≤ 3 | % | 2.394 | 2.596 | 2.156 | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| rate_fs_high_extracted | ≥ 300 and ≤ 408 | Hz | 363.5 to 379.1 | – | – | extracted channel | signoff run signoff/watnel_channel.toml |
+| reference_settling | ≤ 2 | ms | 0.5025 | 0.9533 | 0.1198 | extracted block | signoff run signoff/watnel_bias.toml |
+| intercept_sigma, sigma of 30 mismatch samples | ≤ 15 | mV | 4.338 | – | – | extracted block | signoff run signoff/watnel_shaper.toml |
+| function_corners | ≥ 1 |  | 1 | 1 | 1 | extracted block | signoff run signoff/watnel_membrane.toml |
+| function_corners | ≥ 1 |  | 1 | 1 | 1 | extracted block | signoff run signoff/watnel_schmitt.toml |
+| function_corners | ≥ 1 |  | 1 | 1 | 1 | extracted block | signoff run signoff/watnel_oneshot.toml |
 <!-- end results -->
 
 ## Tuning curves
@@ -59,11 +84,16 @@ The intercept is the VIN at which the membrane's DC level crosses VDD/2, which i
 
 | Figure | Value | Source |
 |---|---|---|
-@@INTERCEPT_ROWS@@
+| Intercept above VINT, typical, VINT = 0.55 V | 22.9 mV (high range), 20.4 mV (low range) | model bench |
+| Intercept sigma, 30 mismatch samples, typical, untrimmed | 4.81 mV at VINT = 0.3 V, 5.05 mV at 0.8 V | intercept bench, transistors with every block extracted |
+| Intercept sigma of the shaper alone, 30 samples | 4.14 mV at VINT = 0.3 V, 4.34 mV at 0.8 V | shaper intercept bench, extracted shaper |
+| Intercept sigma, estimate from the kit's mismatch coefficients, typical | 7.3 mV (high range), 7.5 mV (low range) | model |
+
+The model's estimate lies about 50% above the Monte Carlo figure, which is the one that the specification judges.
 
 ## Power
 
-@@POWER_TEXT@@
+At typical (1.8 V, 27 C), in the high range at full scale and with the reference included, the channel draws 192.9 nW, or 0.519 nJ per spike. The figures come from the power bench of the last `signoff run signoff/watnel.toml`, ten periods after the trim search, with every block extracted. The specification allows 450 nW, and 1.2 nJ per spike is its stretch goal. The bias currents, and with them most of the power, scale with the trim code. Power was not simulated at the other corners or in the low range.
 
 ## Trimming
 
@@ -71,9 +101,11 @@ One 5-bit code on TRIM4..TRIM0 scales every bias current of the channel, and wit
 
 | Corner | Code | Rate at the code, 27 C, 1.8 V (Hz) |
 |---|---|---|
-@@TRIM_ROWS@@
+| typical | 13 | 371.8 |
+| slow_cold | 26 | 374.8 |
+| fast_hot | 3 | 376.8 |
 
-A die that needs more than code 31 cannot reach 375 Hz. Its rate is then lower, and the rows above still hold at slow_cold with the code at 31.
+A die that would need more than code 31 stays below 375 Hz at code 31. The simulated corners leave five codes in hand at slow_cold and three at fast_hot.
 
 ## Layout
 
@@ -83,10 +115,10 @@ The channel is one cell, watnel, drawn by `layout/watnel.py` from the five drawn
 |---|---|---|
 | watnel_bias | 206.0 x 86.5 um | 17,821 um2 |
 | watnel_shaper | 148.4 x 46.2 um | 6,859 um2 |
-| watnel_membrane | 142.8 x 37.4 um | 5,342 um2 |
+| watnel_membrane | 142.8 x 36.4 um | 5,199 um2 |
 | watnel_schmitt | 126.4 x 26.0 um | 3,289 um2 |
-| watnel_oneshot | 56.6 x 46.3 um | 2,624 um2 |
-| watnel (channel) | 206.0 x 221.9 um | 45,712 um2 |
+| watnel_oneshot | 56.6 x 45.8 um | 2,596 um2 |
+| watnel (channel) | 206.0 x 221.4 um | 45,610 um2 |
 
 ![Channel layout](watnel.png)
 
@@ -96,8 +128,22 @@ Set VINT to the sensor voltage below which the channel must stay silent. The cha
 
 Choose RANGE for the rate that the decoder expects. The high range gives about 375 Hz at full scale and the low range about a ninth of it. The spike width is the same in both ranges, so the low range is not exactly a tenth of the high one (the range ratio is about 8.8 to 9.0).
 
-Drive SPIKE into one logic gate. Each spike is a pulse of @@SPIKE_RANGE@@ us over the corners, and the channel is refractory for that time. The channel needs no clock and no reset. After a 10 us supply ramp it comes up silent at every corner: the silent bench counts no spike from the ramp on, including the time in which the reference starts (under 1 ms).
+Drive SPIKE into one logic gate. Each spike is a pulse of 171 to 282 us over the corners, and the channel is refractory for that time. The channel needs no clock and no reset. After a 10 us supply ramp it comes up silent at every corner: the silent bench counts no spike from the ramp on, including the time in which the reference starts (under 1 ms).
 
-## Model
+## Block figures
 
-A Python model in `model/` predicts the rate from block benches at each corner and the searched code (doc/model.md). It agrees with the transistors within the model_agreement figures of the results table, and it gives the records above that are too long to simulate whole.
+The model bench measures each block alone at each corner's supply and temperature and at its searched code, with every block extracted. These are the figures that set the rate.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| Trim code | 13 | 26 | 3 |
+| Full-scale input current, high range (nA) | 1.87 | 2.11 | 1.7 |
+| Full-scale input current, low range (nA) | 0.19 | 0.213 | 0.175 |
+| Leak at half the threshold, high range (pA) | 204 | 224 | 196 |
+| Membrane capacitance at half the threshold (pF) | 4.19 | 4.68 | 3.73 |
+| Schmitt upper threshold V_H (V) | 0.96 | 1.09 | 0.81 |
+| Schmitt trip delay (us) | 40.9 | 36.9 | 45.7 |
+| Spike width, reset length (us) | 237 | 283 | 179 |
+| Jitter at 40 Hz, estimate from .noise (%) | 0.086 | 0.17 | 0.087 |
+
+A Python model in `model/` predicts the rate from these figures (doc/model.md). It agrees with the transistors within the model_agreement figures of the results table, and it gives the records above that are too long to simulate whole.

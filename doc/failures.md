@@ -70,7 +70,7 @@ Each entry is a failure met while the channel was built, with its cause and the 
 
 **Cascodes out of reach of their taps.** The bias block's wide cascodes (W up to 20 um) put parts of their diffusion farther from a substrate tap than the kit's latch-up rule allows. They are now drawn as parallel W=2 L=4 units beside the mirror units. The output currents moved by less than 0.4%.
 
-**The resistor fault is seen by LVS.** The reference resistor drawn with half its legs was expected to pass LVS, because resistor bodies are not compared. netgen merges the series legs and compares their total length (1388 um against 2776 um), so LVS reports it. The extracted netlist is still simulated by the fault run, where ib_tail doubles (40.2 nA against 20.1 nA at typical). The trim search then stops at code 0, and rate_fs_high_extracted catches the fault in the channel's configuration with 422.3 and 439.9 Hz at VINT = 0.8 and 0.3 V, against at most 408 Hz. The row runs at the typical corner only, so that is the one corner where it is caught.
+**The resistor fault is seen by LVS.** The reference resistor drawn with half its legs was expected to pass LVS, because resistor bodies are not compared. netgen merges the series legs and compares their total length (1388 um against 2776 um), so LVS reports it. The extracted netlist is still simulated by the fault run, where ib_tail doubles (40.2 nA against 20.1 nA at typical). The trim search then stops at code 0, and rate_fs_high_extracted catches the fault in the channel's configuration with 422.3 and 439.9 Hz at VINT = 0.8 and 0.3 V, against at most 408 Hz. With every block drawn the last `signoff run signoff/watnel.toml` reads 432.6 and 451.0 Hz. The row runs at the typical corner only, so that is the one corner where it is caught.
 
 **Start-up fault not caught at fast_hot.** With the start-up sense gate tied to the wrong node, the reference starts from leakage alone. reference_settling catches it at typical (7.11 ms) and slow_cold (10 ms, the run length), but at fast_hot the leakage starts the loop within 0.42 ms, under the 2 ms limit. The design is not changed to catch it there.
 
@@ -103,3 +103,11 @@ Each entry is a failure met while the channel was built, with its cause and the 
 **Trim code at the top of its range at slow_cold.** With every block extracted the membrane node carried 4.59 pF at typical against 4.32 pF on the schematic (the wiring, the Schmitt trigger's input and the MIM units' own perimeter), and the Schmitt trigger's trip delay grew from 12 to about 40 us. The searched codes rose to 17, 31 and 6 at typical, slow_cold and fast_hot, so a slower die at slow_cold could not have been trimmed up to 375 Hz. The membrane's MIM units went from 23 x 23 to 22 x 22 um, and the codes are 14, 27 and 3.
 
 **Range ratio under its centred floor at fast_hot.** With every block extracted the range ratio read 8.79 at fast_hot, 1.98 V and VINT = 0.3 V, against the project row's 8.8. The longer trip delay lengthens the refractory time that both ranges share, which pulls the ratio down, and the smaller membrane then moved fast_hot to code 3, where the one-shot's current and with it the spike width follow the lower code (8.75). The one-shot's ramp capacitor went from 18 x 18.3 to 16 x 16 um (660 to 525 fF), and with the low range at a 20 us step the ratio reads 8.82 there.
+
+## Model
+
+**Leak bias from the one-shot's line, caught by the model.** The planted fault `tests/faults/leak_wiring.patch` takes the membrane's leak bias from ib_oneshot in the channel netlist. The leak diodes then share the one-shot's 1 nA, so the leak stays the same in both ranges and the one-shot runs on part of its current, while the block benches that build the model never see the wiring. In the last `signoff run signoff/watnel.toml` model_agreement read 58.3, 54.4 and 70.9% at typical, slow_cold and fast_hot against at most 5%, with the low range worst (58.3, 54.4 and 70.9%, against 20.4, 21.1 and 15.6% in the high range), so the fault is caught at every corner. The miswired channel is silent at 60 mV in the low range, where a correct one fires at about 8 Hz.
+
+**Schmitt trigger bench fired twice on the slow ramp.** At slow_cold the model's Schmitt trigger bench stopped with fire rising twice on the 0.04 V/ms ramp. The second rise came 40 ns after the first, with a fall between, as the solver stepped fire back across VDD/2 while it switched. The bench now takes fire's first rise as the trip and treats a rise within 1 us of it as the same edge. A later rise still fails the bench.
+
+**Membrane leak read wrong at the trigger's trip point.** In the records at fast_hot, 1.98 V and 27 C the low range read 0 Hz. The membrane's DC sweep carried the Schmitt trigger on the node, and at 0.9 V, at its trip point, the sweep ended on a solution with −0.9 nA in the hold source, which made the net current negative below V_H. The trigger's input draws no DC current, so the DC sweeps now run without it, and the capacitance points keep it. The same point then gives 44.8 Hz, between its neighbours.

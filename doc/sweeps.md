@@ -54,3 +54,18 @@ Without mismatch the same bench gives 9.89 at typical, 9.91 at slow_cold and 9.8
 | fast_hot | 0.8 V | 14.1 nA | 2.7 pA |
 
 The VIN current flows through the VIN wells, which the pair's common source forward-biases when VIN is far below VINT. The largest, 14.1 nA, drops 1.4 mV across the sensor's 100 kohm.
+
+## Assembled channel at every corner
+
+`make channel-corners` runs the rate bench of `signoff/watnel_channel.toml` on the assembled, extracted channel at slow_cold and fast_hot, where CI does not judge it (rate_fs_high_extracted is held to 300 to 408 Hz at typical alone). Each run searches its own trim code and measures at the corner's own supply and both VINT ends. The typical figures come from the last `signoff run signoff/watnel_channel.toml`. The shift is against the channel's configuration, `signoff/watnel.toml`, which simulates the same extracted blocks under the hand-written top level, from its last sign-off run at the same supply and VINT.
+
+| Corner | VINT | Code | High range | Shift | Low range | Shift | Ratio |
+|---|---|---|---|---|---|---|---|
+| typical, 1.8 V | 0.3 V | 13 | 379.1 Hz | −0.14% | 42.63 Hz | 0.00% | 8.89 |
+| typical, 1.8 V | 0.8 V | 13 | 363.5 Hz | −0.06% | 40.74 Hz | +0.02% | 8.92 |
+| slow_cold, 1.62 V | 0.3 V | 26 | 337.6 Hz | −0.25% | 37.81 Hz | −0.03% | 8.93 |
+| slow_cold, 1.62 V | 0.8 V | 26 | 322.5 Hz | −0.34% | 35.99 Hz | −0.02% | 8.96 |
+| fast_hot, 1.98 V | 0.3 V | 3 | 456.3 Hz | −0.27% | 51.91 Hz | +0.09% | 8.79 |
+| fast_hot, 1.98 V | 0.8 V | 3 | 439.4 Hz | −0.30% | 49.86 Hz | +0.11% | 8.81 |
+
+The top-level wiring moves the rates by a third of a percent at most, and every code is the same. Every figure is inside the specification's rows for its corner. The range ratio at fast_hot and VINT = 0.3 V reads 8.79 on the assembled channel, under the 8.8 to which the project row range_ratio_centred holds the channel's configuration (8.82 there). That row is not judged on the assembled channel, and the specification's 8 to 12 holds with margin.
