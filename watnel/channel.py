@@ -3,8 +3,6 @@
 import math
 import re
 
-import numpy as np
-
 from watnel import measure, post, spice, trim
 
 SEARCH_VDD = 1.8
@@ -129,10 +127,10 @@ def transient(env, name, vint, offset, high_range, code, length, max_step, searc
 
 def shortest_pulse(trace):
     """Shortest whole spike after the input step, infinite with none."""
-    up = trace.edges()
-    down = measure.crossings(trace.time, trace.spike, trace.vdd / 2, rising=False)
-    widths = [down[down > edge][0] - edge for edge in up if np.any(down > edge)]
-    return min(widths) if widths else math.inf
+    try:
+        return float(min(trace.widths()))
+    except measure.MeasurementError:
+        return math.inf
 
 
 def _transient(env, name, vint, offset, high_range, code, length, max_step, search, supply_current):

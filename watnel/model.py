@@ -340,18 +340,16 @@ def device_areas():
     return areas
 
 
-def jitter_estimate(env, code, models, tails):
+def jitter_estimate(env, code, models):
     """Interval jitter at 40 Hz from the .noise spectrum of the membrane
     current, in the low range where its full scale reaches 40 Hz."""
     vint = env["vint"]
     high = models[False].rate(channel.FULL_SCALE) < JITTER_HZ
     model = models[high]
     offset = model.input_for_rate(JITTER_HZ)
-    body = jitter.noise_body(vint, offset, code, high)
-    log = spice.run(env["folder"], "model_noise", body.replace("jitter_op.txt", "model_noise_op.txt")
-                    .replace("jitter_noise.txt", "model_noise.txt"), env)
+    log = spice.run(env["folder"], "model_noise", jitter.noise_body(vint, offset, code, high), env)
     spice.check_conditions(log, "model_noise", env["temp"])
-    noise = measure.read_trace(env["folder"] / "model_noise.txt")
+    noise = measure.read_trace(env["folder"] / "jitter_noise.txt")
     interval = model.interval(offset)
     net = model.membrane.net_current(model.shaper(offset), jitter.HOLD_VOLTS)
     density = noise["onoise_spectrum"] / jitter.HOLD_OHMS
@@ -417,7 +415,7 @@ def main():
             offset, sigma = intercept_spread(env, models[high], tails[high], high)
             values[f"intercept_{band}_mv"] = offset * 1e3
             values[f"intercept_sigma_{band}_mv"] = sigma * 1e3
-        jitter_high, jitter_input, estimate = jitter_estimate(env, code, models, tails)
+        jitter_high, jitter_input, estimate = jitter_estimate(env, code, models)
         values["jitter_range_high"] = int(jitter_high)
         values["jitter_input_mv"] = jitter_input * 1e3
         values["isi_jitter_estimate_pct"] = estimate * 100
