@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 SIM := signoff sim signoff/watnel.toml
 
-.PHONY: all test unit signoff tuning schmitt-thresholds shaper-headroom power-steps range-mismatch pin-loads crossings model-records channel-corners datasheet layout layout-png clean
+.PHONY: all test unit signoff cpu-times tuning schmitt-thresholds shaper-headroom power-steps range-mismatch pin-loads crossings model-records channel-corners datasheet layout layout-png clean
 
 all: test
 
@@ -39,16 +39,16 @@ signoff: $(DEPS) layout
 
 # print the tuning curve at typical in both ranges and plot it
 # signoff sim exits non-zero when a row is missed; the plot still needs every trace
-tuning: $(DEPS)
+tuning: $(DEPS) layout
 	$(SIM) tuning --corner typical || echo "tuning: a row is missed, see above"
 	$(PYTHON) -m watnel.plot_tuning build/signoff/watnel.sim.tuning/spec/tuning/typical doc/tuning.png
 
 # Schmitt thresholds at both supply ends and both temperature ends, tt
-schmitt-thresholds: $(DEPS)
+schmitt-thresholds: $(DEPS) layout
 	$(SIM) schmitt --corner typical --at vdd=1.62,1.98 --at temp=0,70
 
 # shaper headroom at both VINT ends and every corner, low supply
-shaper-headroom: $(DEPS)
+shaper-headroom: $(DEPS) layout
 	$(SIM) headroom --corner typical --at vdd=1.62 --at vint=0.3,0.8
 	$(SIM) headroom --corner slow_cold --at vdd=1.62 --at vint=0.3,0.8
 	$(SIM) headroom --corner fast_hot --at vdd=1.62 --at vint=0.3,0.8
@@ -114,17 +114,22 @@ datasheet: $(DEPS)
 
 # draw every block that has a drawing script into build/gds, then the channel
 # that places and wires them
-layout:
+layout: $(DEPS)
 	@for script in layout/watnel_*.py; do \
 	  $(PYTHON) $$script build/gds || exit 1; \
 	done
 	$(PYTHON) layout/watnel.py build/gds
+
+# CPU time of every bench run of the last signoff runs
+cpu-times: $(DEPS)
+	$(PYTHON) -m watnel.cpu_times build/signoff doc/cpu_times.md $(notdir $(basename $(CONFIGS)))
 
 # picture of each drawn block for the documents
 layout-png: layout
 	@for gds in build/gds/*.gds; do \
 	  $(PYTHON) layout/picture.py $$gds build/$$(basename $$gds .gds).png || exit 1; \
 	done
+	$(PYTHON) layout/picture.py build/gds/watnel_shaper.gds doc/shaper_pair.png -1 21.5 123 36.8
 
 clean:
 	rm -rf build

@@ -7,7 +7,8 @@ Vtrim3 trim3 0 {vdd}
 Vtrim2 trim2 0 {vdd}
 Vtrim1 trim1 0 0
 Vtrim0 trim0 0 {vdd}
-Xbias vdd 0 range trim4 trim3 trim2 trim1 trim0 ib_tail ib_leak ib_schmitt ib_oneshot watnel_bias
+Xbias vdd 0 trim4 trim3 trim2 trim1 trim0 nbias ncasc watnel_bias
+Xtap vdd 0 range nbias ncasc ib_tail ib_leak ib_schmitt ib_oneshot watnel_tap
 Xshaper vdd 0 vin vint ib_tail range imem watnel_shaper
 Xmembrane vdd 0 imem ib_leak reset vmem watnel_membrane
 Vreset reset 0 0

@@ -4,7 +4,7 @@ Watnel membrane function
 .param leak_bias = {2n / range_scale}
 
 * timeline: hold from 0.5 V, one spike-width reset, charge, then a reset of the charged membrane
-.param spike_width = 270u
+.param spike_width = 190u
 .param hold_end = {20m * range_scale}
 .param release = {hold_end + spike_width}
 .param discharge_on = {release + 6m * range_scale}
@@ -45,6 +45,8 @@ Cw_vmem vmem 0 20f
 .ic v(vmem)=0.5
 
 .control
+* mark the start of the analyses for the CPU record
+shell touch run.started
 set wr_singlescale
 set wr_vecnames
 save v(vmem) v(reset) v(vdd) i(vsense_imem) i(vsense_ib_leak)
@@ -60,5 +62,6 @@ reset
 let stop = run_end
 tran 10u $&stop 0 100u
 wrdata membrane_low.txt v(vmem) v(reset) v(vdd) i(vsense_imem) i(vsense_ib_leak)
+
 .endc
 .end

@@ -40,6 +40,8 @@ XMLOADN spike_b spike 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.17 as=0.17 
 Cload spike 0 5f
 
 .control
+* mark the start of the analyses for the CPU record
+shell touch run.started
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(fire) v(reset) v(spike) v(spike_b) v(xoneshot.set) v(xoneshot.set_b)
@@ -48,5 +50,6 @@ save v(vdd) v(fire) v(reset) v(spike) v(spike_b) v(xoneshot.set) v(xoneshot.set_
 * through a whole pulse unseen.
 tran 100n 7m 0 10u
 wrdata oneshot.txt v(vdd) v(fire) v(reset) v(spike) v(spike_b) v(xoneshot.set) v(xoneshot.set_b)
+
 .endc
 .end

@@ -9,7 +9,8 @@ Vtrim3 trim3 0 {vdd}
 Vtrim2 trim2 0 {vdd}
 Vtrim1 trim1 0 0
 Vtrim0 trim0 0 {vdd}
-Xbias vdd 0 range trim4 trim3 trim2 trim1 trim0 ib_tail ib_leak ib_schmitt ib_oneshot watnel_bias
+Xbias vdd 0 trim4 trim3 trim2 trim1 trim0 nbias ncasc watnel_bias
+Xtap vdd 0 range nbias ncasc ib_tail ib_leak ib_schmitt ib_oneshot watnel_tap
 Vtail ib_tail_load 0 {vdd - 0.5}
 Rtail ib_tail_load ib_tail 1
 XMLEAK ib_leak ib_leak 0 0 sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,15 +1,19 @@
 Watnel reference start-up
 .param ramp = 10u
 
-* supply ramp, with the range and trim pins tied to it (code 13, high range)
+.param range = 1
+
+* supply ramp, with the trim pins tied to it (code 13) and RANGE following it in the high range
 Vsupply vdd 0 DC {vdd} PWL(0 0 {ramp} {vdd})
-Rrange vdd range 1k
+Vrange range_drive 0 DC {vdd*range} PWL(0 0 {ramp} {vdd*range})
+Rrange range_drive range 1k
 Rtrim3 vdd trim3 1k
 Rtrim2 vdd trim2 1k
 Rtrim0 vdd trim0 1k
 Rtrim4 trim4 0 1k
 Rtrim1 trim1 0 1k
-Xbias vdd 0 range trim4 trim3 trim2 trim1 trim0 ib_tail ib_leak ib_schmitt ib_oneshot watnel_bias
+Xbias vdd 0 trim4 trim3 trim2 trim1 trim0 nbias ncasc watnel_bias
+Xtap vdd 0 range nbias ncasc ib_tail ib_leak ib_schmitt ib_oneshot watnel_tap
 
 * client diodes behind sense sources
 Vsense_ib_tail tail_diode ib_tail 0
@@ -40,22 +44,38 @@ Cw_ib_oneshot ib_oneshot 0 20f
 .options method=gear
 
 .control
+* mark the start of the analyses for the CPU record
+shell touch run.started
 set wr_singlescale
 set wr_vecnames
+save i(vsense_ib_tail) i(vsense_ib_leak) i(vsense_ib_schmitt) i(vsense_ib_oneshot)
 
-* settled currents from the operating point
+* high range: settled currents from the operating point, then 10 us and 1 ms ramps from zero
 op
 let ramp_end_fast = 10e-6
 let ramp_end_slow = 1e-3
-print i(vsense_ib_tail) i(vsense_ib_leak) i(vsense_ib_schmitt) i(vsense_ib_oneshot) ramp_end_fast ramp_end_slow > startup_target.txt
-
-* 10 us ramp, then 1 ms ramp, each from zero
-save i(vsense_ib_tail) i(vsense_ib_leak) i(vsense_ib_schmitt) i(vsense_ib_oneshot)
+print i(vsense_ib_tail) i(vsense_ib_leak) i(vsense_ib_schmitt) i(vsense_ib_oneshot) ramp_end_fast ramp_end_slow > startup_target_high.txt
 tran 1u 10.01m 0 20u uic
-wrdata startup_fast.txt i(vsense_ib_tail) i(vsense_ib_leak) i(vsense_ib_schmitt) i(vsense_ib_oneshot)
+wrdata startup_fast_high.txt i(vsense_ib_tail) i(vsense_ib_leak) i(vsense_ib_schmitt) i(vsense_ib_oneshot)
 alterparam ramp = 1m
 reset
 tran 1u 11m 0 20u uic
-wrdata startup_slow.txt i(vsense_ib_tail) i(vsense_ib_leak) i(vsense_ib_schmitt) i(vsense_ib_oneshot)
+wrdata startup_slow_high.txt i(vsense_ib_tail) i(vsense_ib_leak) i(vsense_ib_schmitt) i(vsense_ib_oneshot)
+
+* low range, where the leak output settles last
+alterparam range = 0
+alterparam ramp = 10u
+reset
+op
+let ramp_end_fast = 10e-6
+let ramp_end_slow = 1e-3
+print i(vsense_ib_tail) i(vsense_ib_leak) i(vsense_ib_schmitt) i(vsense_ib_oneshot) ramp_end_fast ramp_end_slow > startup_target_low.txt
+tran 1u 10.01m 0 20u uic
+wrdata startup_fast_low.txt i(vsense_ib_tail) i(vsense_ib_leak) i(vsense_ib_schmitt) i(vsense_ib_oneshot)
+alterparam ramp = 1m
+reset
+tran 1u 11m 0 20u uic
+wrdata startup_slow_low.txt i(vsense_ib_tail) i(vsense_ib_leak) i(vsense_ib_schmitt) i(vsense_ib_oneshot)
+
 .endc
 .end

@@ -22,8 +22,8 @@ XMNLK vmem ib_leak vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2
 XMNRS vmem reset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58     $ long: off leakage under 1 pA at ff, 70 C; W=0.42 falls in a bin with negative pclm at ss
 
 * membrane capacitor, four units
-XCM1 vmem vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                $ 0.98 pF each: with the wiring and the trigger's input about 4.3 pF, which centres the trim at typical
-XCM2 vmem vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                $ same unit
-XCM3 vmem vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                $ same unit
-XCM4 vmem vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                $ same unit
+XCM1 vmem vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23                                                $ 1.07 pF each: with the wiring and the trigger's input about 4.6 pF, which centres the trim at typical
+XCM2 vmem vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23                                                $ same unit
+XCM3 vmem vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23                                                $ same unit
+XCM4 vmem vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23                                                $ same unit
 .ends watnel_membrane

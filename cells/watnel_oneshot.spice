@@ -15,7 +15,7 @@ XMPD pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=
 XMPC charge pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 1:1, long L: flat over supply
 XMPW ramp set_n charge vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ small switch, little charge kick
 XMNW ramp clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ L=1: off leakage well under 1% of the ramp current
-XCR ramp vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ 525 fF: about 225 us at typical, short enough to keep the range ratio near 8.8 at fast_hot
+XCR ramp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ about 410 fF: a spike of about 7% of the full-scale period, which balances the range ratio at fast_hot against the low range at slow_cold
 
 * compare the ramp with an NMOS threshold
 XMNC compare ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ narrow, long: trips near 0.45 V

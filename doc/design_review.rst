@@ -7,7 +7,11 @@ specification added S1 to S3, and a reading of the first cut with the revised
 plan added T1 to T7. The spread shaper was then proposed and given with the
 specification and the plan to one more reader, who worked cases against it at
 the worst corners (V1 to V5). The crossings and the finer time step found C1
-and C2, and the drawn and extracted blocks E1 to E4. The table keeps each failing case, its severity, the fix or the reason
+and C2, and the drawn and extracted blocks E1 to E4. A reading of the first
+drawing found L1 to L5, and a reading of the tile plan U1 to U5. The split of
+the reference into per-channel taps was then given with the specification and
+the plan to one more reader, who worked cases against it at the worst corners
+(W1 to W4). The table keeps each failing case, its severity, the fix or the reason
 for none, and the test or run that covers it. Figures of R1 to R9, S1 to S3 and E1 to E4 come from the last sign-off runs,
 with every block extracted. The others were taken when they were found, from
 schematic simulations or with the core (the bias block and the shaper)
@@ -301,6 +305,113 @@ when none is; the ``make`` targets are described in the README.
        rate rows' low-range runs take a 20 us step.
      - range_ratio_centred in ``signoff`` (8.82 at fast_hot).
 
+   * - L1
+     - In the shaper the input pair's halves saw different metal (nothing
+       over XMPI1, the din trunk over XMPR1, dref, VDD and VSS over XMPR2,
+       cbias over XMPI2), and its wells stood 1.30 um apart with the nearest
+       p-tap 10.2 um away.
+     - The most precise structure loses its symmetry.
+     - The wells stand 3.02 um apart with a VSS p+ tap strip in each gap, and
+       every trunk that passes the pair's row runs in a gap, so each half lies
+       under its own connections alone. No top-level wire of the channel
+       crosses a half.
+     - intercept_sigma in ``signoff run signoff/watnel_shaper.toml`` and in
+       ``signoff``; the picture doc/shaper_pair.png.
+   * - L2
+     - 65% of the channel is wiring or empty, with a 57.6 x 46.2 um hole
+       beside the shaper and a met2 channel for each row.
+     - Area per channel for the array.
+     - Not done yet. The compaction belongs to the tile's drawing, and the
+       item stands in signoff/pending (layout-tile).
+     - The area goal on the drawn tile.
+   * - L3
+     - In the bias block trunks crossed single units of matched arrays, the
+       resistor's side joins ran along its outer legs, and XB1A and XB1B sat
+       at places 10 and 17 of the trim row.
+     - Mirror and trim accuracy.
+     - The redrawn bias block holds no output mirror. No met3 or met4 lies
+       over its devices, the resistor's trunks run in a lane beside it so
+       that its joins end at the leg heads, and the trim row mirrors about its
+       centre (XB1A and XB1B at places 5 and 15).
+     - reference_settling in ``signoff run signoff/watnel_bias.toml``; the
+       picture doc/watnel_bias.png; the tile's spread rows, which are pending.
+   * - L4
+     - No guard ring anywhere, and no p-tap between the membrane and the
+       one-shot.
+     - Substrate noise from the only rail-to-rail block.
+     - A VSS p+ tap ring surrounds the one-shot, and the channel puts VSS
+       p-tap rows along every edge where rows of analog blocks meet.
+     - function_corners in ``signoff run signoff/watnel_oneshot.toml``; the
+       tile's crosstalk row, which is pending.
+   * - L5
+     - The Schmitt trigger's sense node ran beside gain at 0.15 um on met1 and
+       0.18 um on met2, and reset ran along imem for 38 um.
+     - Threshold kick and charge injection at each spike.
+     - In the Schmitt trigger gain and sense no longer run side by side
+       (1.08 fF fell to 0.04 fF in the extracted block), and sense takes the
+       top track of each channel over a VSS shield track. In the membrane
+       imem takes the top track of its channel over a VSS shield and the vss
+       trunk runs between the imem and reset trunks (imem to vmem 8.6 fF fell
+       to 0.45 fF, imem to reset 0.18 fF to 0.06 fF, extracted), and at the
+       top level the VSS drop runs between theirs. No top-level wire of the
+       channel passes over a block's devices.
+     - function_corners in ``signoff run signoff/watnel_schmitt.toml`` and
+       ``signoff/watnel_membrane.toml``; rate_fs_high_extracted in
+       ``signoff run signoff/watnel_channel.toml``.
+   * - U1
+     - Four taps on shared PMOS lines settle in about 2.9 ms at slow_cold,
+       because one 1.6 nA turn charges 110 PMOS units.
+     - Blocks reference_settling of the tile.
+     - The reference drives only the NMOS lines nbias and ncasc. Each
+       channel's watnel_tap turns them into its own PMOS diode, so its
+       outputs load that diode alone. The start-up bench runs the reference
+       with one extracted tap in both ranges and judges its four outputs.
+     - reference_settling in ``signoff run signoff/watnel_bias.toml`` and in
+       ``signoff`` (both ranges, four outputs); the tile's start-up row, which
+       is pending.
+   * - W1
+     - A Monte Carlo of 400 taps (16 on one reference, 25 seeds, typical)
+       spread ib_tail by 0.70%, ib_leak by 2.89%, ib_schmitt by 3.05% and
+       ib_oneshot by 3.42% between taps. With the rate's sensitivities from a
+       tile transient the tap adds 0.75% to the high-range spread, over its
+       0.7% share, and 0.65% of that comes from the NMOS tail sink.
+     - Risks the tile's spread row.
+     - Open. The tail sink and the master are to be sized with the tile's
+       spread allocation (about four times the gate area at the same W/L
+       gives about 0.5%).
+     - The tile's spread rows, which are pending (tile-spread).
+   * - W2
+     - model/spread.py held 13.89 mV um for pfet_01v8_lvt, where the kit's
+       card holds 10.89, and took one slope factor (1.3) where an operating
+       point gives 1.57 for nfet_01v8 and 1.87 for pfet_01v8_lvt. One factor
+       fitted on the intercept would then under-read the NMOS groups.
+     - The sizing of the tile's groups would rank them wrongly.
+     - The coefficients are now the kit's four values. The slope factor per
+       device type and the check of each group by Monte Carlo come with the
+       tile's spread allocation.
+     - ``tests/test_model.py`` holds the four coefficients; the tile's spread
+       rows, which are pending.
+   * - W3
+     - The start-up bench held RANGE high, but the low range's ib_leak settles
+       last (1.27 ms at slow_cold with a 10 us ramp, against 0.96 ms for the
+       slowest high-range output).
+     - A gap in reference_settling's coverage.
+     - The start-up bench runs both ranges from both ramps and takes the
+       slowest of the four outputs.
+     - reference_settling in ``signoff`` and in
+       ``signoff run signoff/watnel_bias.toml``.
+   * - W4
+     - A four-channel transient at slow_cold with a 5 us maximum step showed
+       two neighbours spiking with a third one's spike, with their vmem at
+       0.10 and 0.50 V and fire low, 93 and 332 us wide, so the split check
+       does not catch them. At 2 us they did not occur.
+     - The tile's silence and crosstalk rows would count solver events.
+     - Open. The tile's benches must run at 2 us or less while neighbours
+       fire, and treat a spike with vmem below the lower threshold before
+       its edge as a solver fault.
+     - The tile's crosstalk and silence rows, which are pending
+       (tile-crosstalk).
+
 The reader of the spread shaper also worked these cases, which held: tuning
 steps of at least 13% of full scale in both ranges, silence below the
 intercept at every corner, an intercept sigma of 4.1 to 4.9 mV, power of about
@@ -309,3 +420,13 @@ PNP of the well-input devices, and the follower's gate bias settling in
 0.13 ms. The reader also saw, with mismatch at fast_hot and 1.62 V and a 2 us
 step, one sample that fired twice 0.29 ms apart at the start of its run. That
 case has not been rerun on the current design.
+
+The reader of the tap split also worked these cases, which held: start-up of
+one reference with four taps and whole slices, at every corner from both
+ramps, in 0.96 ms at most (high range) with no lock-up and no spike with every
+input 50 mV below its intercept; at least 0.33 V across every tap device at
+slow_cold and 1.62 V; the tail units' drains within 0.4 mV of the master's; a
+VSS drop along the lines of about 13 uV (hand estimate); the RANGE switch off
+at fast_hot leaking 2.1 fA, and a RANGE edge costing at most 0.44% of one
+interval's charge once, with no lock-up; a neighbour crosstalk of -0.08% at
+typical; and a turn current of 1.6 to 2.7 nA over the corners.

@@ -413,6 +413,11 @@ class Floor:
             place[net] = best
         return place
 
+    def assign_tracks(self, spans):
+        """{net: track index} for one channel's {net: (left, right)}, by
+        left-edge packing. A subclass may widen spans in place."""
+        return pack(spans)
+
     def build(self):
         place = self.trunks()
         canvas = Canvas(self.name)
@@ -445,7 +450,7 @@ class Floor:
                 if net in place:
                     low, high = spans[net]
                     spans[net] = (min(low, place[net] - 0.185), max(high, place[net] + 0.185))
-            tracks = pack(spans)
+            tracks = self.assign_tracks(spans)
             channel = top + 0.5
             track_at = {net: channel + 0.16 + index * TRACK_PITCH for net, index in tracks.items()}
             for net, x, start, layer in pins:
@@ -530,3 +535,294 @@ def add_rows(floor, rows, table, fingers=None):
     for groups in rows:
         resolved = [resolve(group, table, fingers) for group in groups]
         floor.add(lambda canvas, base, row, resolved=resolved: draw_row(canvas, resolved, 0.8, base, row))
+
+
+# Guard taps and rings (review of the first drawing, L1 and L4). These only add
+# to what the functions above draw.
+
+# p+ substrate tap strip or ring: a 0.17 um licon with 0.12 um of tap on each side
+PTAP_WIDTH = 0.41
+# from a block's outline (its implants, wells and metal) to its tap ring, so that
+# the ring's psdm keeps psdm.1's 0.38 um from the block's own
+RING_CLEAR = 0.55
+
+
+def spread_even(start, stop, size, pitch):
+    """As spread, but the first centre is snapped and the others follow at
+    pitch, so that rounding never brings two cuts closer than pitch."""
+    centres = spread(start, stop, size, pitch)
+    return [snap(centres[0] + index * pitch) for index in range(len(centres))]
+
+
+def ptap_column(canvas, x, y0, y1):
+    """Vertical p+ substrate tap centred on x from y0 to y1, with its implant,
+    li, mcon and a met1 column; returns the met1 column's bottom and top."""
+    half = PTAP_WIDTH / 2
+    canvas.box("tap", x - half, y0, x + half, y1)
+    canvas.box("psdm", x - half - 0.125, y0 - 0.125, x + half + 0.125, y1 + 0.125)
+    for y in spread_even(y0 + 0.12, y1 - 0.12, 0.17, 0.34):
+        canvas.square("licon", x, y, 0.17)
+    canvas.box("li", x - half, y0, x + half, y1)
+    mcons = spread_even(y0 + 0.06, y1 - 0.06, 0.17, 0.36)
+    for y in mcons:
+        canvas.square("mcon", x, y, 0.17)
+    canvas.box("met1", x - 0.145, mcons[0] - 0.145, x + 0.145, mcons[-1] + 0.145)
+    return mcons[0] - 0.145, mcons[-1] + 0.145
+
+
+def draw_apart_tapped(canvas, units, x, base, row, gap=3.0, tie="vss", margin=0.2):
+    """Units each in a well and tap of their own, as draw_apart draws them, but
+    gap um apart (well edge to well edge) with a p+ tap column on tie centred in
+    each gap, which rises on met1 to the row's channel. Each well, and margin
+    um beside it, is kept clear of trunks, so that the trunks that pass the row
+    run through the gaps and every unit lies under its own stubs alone.
+    Returns the right edge and the top."""
+    top = base
+    wells = []
+    for unit in units:
+        right, edge = draw_group(canvas, [unit], x, base, row)
+        # the well's edges as draw_group draws them
+        wells.append((x - 0.8 - 0.2, right + 0.2))
+        top = max(top, edge)
+        x = right + 0.2 + gap + 1.0
+    bottom = base - TAP_GAP - TAP_HEIGHT
+    height = max(unit[2] for unit in units)
+    for (_, left_edge), (right_edge, _) in zip(wells, wells[1:]):
+        middle = snap((left_edge + right_edge) / 2)
+        _, metal_top = ptap_column(canvas, middle, bottom, base + height)
+        row.pin(tie, middle, metal_top - 0.3)
+    for low, high in wells:
+        row.keepout(low - margin, high + margin)
+    return wells[-1][1] - 0.2, top
+
+
+def tap_ring(canvas, left, bottom, right, top, width=PTAP_WIDTH):
+    """A closed p+ substrate tap ring whose outer edges are the box given, with
+    its implant, li and met1 all round; returns the centre line of its lower
+    side."""
+    sides = [(left, bottom, right, bottom + width), (left, top - width, right, top),
+             (left, bottom, left + width, top), (right - width, bottom, right, top)]
+    for x0, y0, x1, y1 in sides:
+        canvas.box("tap", x0, y0, x1, y1)
+        canvas.box("li", x0, y0, x1, y1)
+        canvas.box("psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+
+    # cuts along the lower and upper sides end to end, and along the left and
+    # right sides between them
+    low, high = bottom + width / 2, top - width / 2
+    west, east = left + width / 2, right - width / 2
+    for y in (low, high):
+        for x in spread_even(left + 0.12, right - 0.12, 0.17, 0.34):
+            canvas.square("licon", x, y, 0.17)
+        for x in spread_even(west - 0.085, east + 0.085, 0.17, 0.36):
+            canvas.square("mcon", x, y, 0.17)
+        canvas.box("met1", west - 0.145, y - 0.145, east + 0.145, y + 0.145)
+    for x in (west, east):
+        for y in spread_even(bottom + width + 0.1, top - width - 0.1, 0.17, 0.34):
+            canvas.square("licon", x, y, 0.17)
+        for y in spread_even(low + 0.4, high - 0.4, 0.17, 0.36):
+            canvas.square("mcon", x, y, 0.17)
+        canvas.box("met1", x - 0.145, low - 0.145, x + 0.145, high + 0.145)
+    return low
+
+
+class ShieldedFloor(Floor):
+    """A Floor that shields some nets in every channel they enter (review L5):
+    each such net takes the channel's top track, and the shield net (which
+    must have pins in that channel) takes the track right under it, widened
+    to run margin um past both of its ends. Above the top track lies only the
+    row gap. Every other net is packed below as Floor packs it."""
+
+    def __init__(self, name, ports, probed=(), shielded=(), shield="vss", margin=0.5):
+        super().__init__(name, ports, probed)
+        self.shielded = list(shielded)
+        self.shield = shield
+        self.margin = margin
+
+    def assign_tracks(self, spans):
+        victims = [net for net in self.shielded if net in spans]
+        if not victims:
+            return pack(spans)
+        if len(victims) > 1 or self.shield not in spans:
+            raise SystemExit(f"{self.name}: a channel holds {victims} to shield and "
+                             f"{'a' if self.shield in spans else 'no'} {self.shield} track")
+        victim = victims[0]
+        rest = {net: span for net, span in spans.items() if net not in (victim, self.shield)}
+        tracks = pack(rest) if rest else {}
+        top = max(tracks.values()) + 1 if tracks else 0
+        low, high = spans[victim]
+        spans[self.shield] = (min(spans[self.shield][0], low - self.margin),
+                              max(spans[self.shield][1], high + self.margin))
+        tracks[self.shield] = top
+        tracks[victim] = top + 1
+        return tracks
+
+
+# Trunks clear of every device (review of the first drawing, L3)
+
+# least room between a trunk and a device that it passes
+TRUNK_CLEAR = 0.1
+
+
+def device_spans(canvas):
+    """The x spans of the diffusion, poly and capacitor plates drawn on canvas."""
+    spans = []
+    for layer in ("diff", "poly", "capm"):
+        region = db.Region(canvas.cell.shapes(canvas.index[layer])).merged()
+        for polygon in region.each():
+            box = polygon.bbox()
+            spans.append((box.left * canvas.layout.dbu, box.right * canvas.layout.dbu))
+    return spans
+
+
+class LaneFloor(Floor):
+    """A Floor whose trunks cross no device. Each trunk takes the slot nearest
+    its median pin among those clear of every diffusion, gate, resistor and
+    capacitor in the rows that it passes, which lies in a gap between groups
+    or in a lane that widens the cell at its left or right side. A port named
+    in exits runs on to the cell's upper ("up") or lower ("down") edge, so the
+    level above can join it there without crossing the block's rows. Nets
+    listed in lanes ({"left" or "right": [net, ...]}) take that side's lanes
+    in the order listed, from the rows outward, before any other net is
+    placed."""
+
+    def __init__(self, name, ports, probed=(), exits=None, lanes=None):
+        super().__init__(name, ports, probed)
+        self.exits = dict(exits or {})
+        unknown = set(self.exits) - set(self.ports)
+        if unknown:
+            raise SystemExit(f"{name}: exits for {sorted(unknown)}, which are no ports")
+        self.lanes = {side: list(nets) for side, nets in (lanes or {}).items()}
+        if set(self.lanes) - {"left", "right"}:
+            raise SystemExit(f"{name}: lanes on {sorted(self.lanes)}, not left or right")
+
+    def trunks(self):
+        """Place the trunks from a trial drawing of each row on its own."""
+        pins_by_row, devices_by_row, keepouts = [], [], []
+        left = right = None
+        for draw in self.rows:
+            trial = Canvas(self.name)
+            row = Row()
+            draw(trial, 0.0, row)
+            pins_by_row.append(row.pins)
+            devices_by_row.append(device_spans(trial))
+            keepouts += row.keepouts
+            box = trial.cell.dbbox()
+            left = box.left if left is None else min(left, box.left)
+            right = box.right if right is None else max(right, box.right)
+
+        # row n's devices lie at level 2n and its channel at level 2n + 1
+        levels, rows_of, xs_of = {}, {}, {}
+        for number, pins in enumerate(pins_by_row):
+            for net, x, _, layer in pins:
+                side = layer == "side"
+                levels.setdefault(net, set()).add(2 * number + (0 if side else 1))
+                rows_of.setdefault(net, set()).update({number, -1} if side else {number})
+                xs_of.setdefault(net, []).append(x)
+        names = [net for net in xs_of
+                 if net in self.ports + self.probed or len(rows_of[net]) > 1]
+        missing = set(self.ports + self.probed) - set(names)
+        if missing:
+            raise SystemExit(f"{self.name}: {sorted(missing)} reach no row")
+
+        def crossed(net):
+            low, high = min(levels[net]), max(levels[net])
+            # a trunk in one channel alone is drawn at least 2 um long, into the row above
+            if high - low < 2:
+                high += 1
+            edge = self.exits.get(net)
+            if edge == "up":
+                high = 2 * len(self.rows)
+            elif edge == "down":
+                low = 0
+            return [number for number in range(len(self.rows)) if low <= 2 * number <= high]
+
+        def clear(x, spans):
+            room = TRUNK / 2 + TRUNK_CLEAR
+            return not any(low - room < x < high + room for low, high in spans)
+
+        # slots across the rows, clear of the capacitors' keepouts, and lanes beyond
+        slots = [snap(left + 0.5 + index * TRUNK_PITCH)
+                 for index in range(int((right - left - 1.0) / TRUNK_PITCH) + 1)]
+        free = [x for x in slots
+                if not any(low - TRUNK / 2 <= x <= high + TRUNK / 2 for low, high in keepouts)]
+        lanes = {"left": snap(slots[0] - TRUNK_PITCH), "right": snap(slots[-1] + TRUNK_PITCH)}
+
+        # give the nets with a side their lanes, then the busiest nets their slots
+        place = {}
+        for side, nets in self.lanes.items():
+            step = -TRUNK_PITCH if side == "left" else TRUNK_PITCH
+            for net in nets:
+                if net not in names:
+                    raise SystemExit(f"{self.name}: {net} has a lane but no trunk")
+                place[net] = lanes[side]
+                lanes[side] = snap(lanes[side] + step)
+        for net in sorted(names, key=lambda net: (-len(xs_of[net]), net)):
+            if net in place:
+                continue
+            xs = sorted(xs_of[net])
+            want = xs[len(xs) // 2]
+            passed = [span for number in crossed(net) for span in devices_by_row[number]]
+            options = [x for x in free if clear(x, passed)] + list(lanes.values())
+            best = min(options, key=lambda x: (abs(x - want), x))
+            if best == lanes["left"]:
+                lanes["left"] = snap(best - TRUNK_PITCH)
+            elif best == lanes["right"]:
+                lanes["right"] = snap(best + TRUNK_PITCH)
+            else:
+                free.remove(best)
+            place[net] = best
+        used = sum(1 for x in place.values() if x < slots[0] or x > slots[-1])
+        print(f"{self.name}: {used} of {len(place)} trunks in the side lanes")
+        return place
+
+    def build(self):
+        canvas = super().build()
+
+        # run the exits on to the cell's edge
+        box = canvas.cell.dbbox()
+        for shape in canvas.cell.shapes(canvas.label_index["met3"]).each():
+            text = shape.dtext
+            edge = self.exits.get(text.string)
+            if edge == "up":
+                canvas.box("met3", text.x - TRUNK / 2, text.y, text.x + TRUNK / 2, box.top)
+            elif edge == "down":
+                canvas.box("met3", text.x - TRUNK / 2, box.bottom, text.x + TRUNK / 2, text.y)
+        return canvas
+
+
+class ShieldedLaneFloor(LaneFloor):
+    """A LaneFloor whose channels shield nets as a ShieldedFloor's do (review
+    L5). The nets listed in under take the tracks right under the shield
+    track, in the order listed, so that the net beside the shield's far side
+    is chosen too; every other net is packed below them."""
+
+    def __init__(self, name, ports, probed=(), exits=None, lanes=None, shielded=(), shield="vss",
+                 margin=0.5, under=()):
+        super().__init__(name, ports, probed, exits, lanes)
+        self.shielded = list(shielded)
+        self.shield = shield
+        self.margin = margin
+        self.under = list(under)
+
+    def assign_tracks(self, spans):
+        victims = [net for net in self.shielded if net in spans]
+        if not victims:
+            return pack(spans)
+        if len(victims) > 1 or self.shield not in spans:
+            raise SystemExit(f"{self.name}: a channel holds {victims} to shield and "
+                             f"{'a' if self.shield in spans else 'no'} {self.shield} track")
+        victim = victims[0]
+        stack = [net for net in self.under if net in spans]
+        rest = {net: span for net, span in spans.items() if net not in [victim, self.shield] + stack}
+        tracks = pack(rest) if rest else {}
+        top = max(tracks.values()) + 1 if tracks else 0
+        for net in reversed(stack):
+            tracks[net] = top
+            top += 1
+        low, high = spans[victim]
+        spans[self.shield] = (min(spans[self.shield][0], low - self.margin),
+                              max(spans[self.shield][1], high + self.margin))
+        tracks[self.shield] = top
+        tracks[victim] = top + 1
+        return tracks

@@ -5,9 +5,11 @@ import sys
 import parts
 
 CELL = "watnel_bias"
-PORTS = ["vdd", "vss", "range", "trim4", "trim3", "trim2", "trim1", "trim0",
-         "ib_tail", "ib_leak", "ib_schmitt", "ib_oneshot"]
+PORTS = ["vdd", "vss", "trim4", "trim3", "trim2", "trim1", "trim0", "nbias", "ncasc"]
 PROBED = ["ngate", "pgate"]
+
+# every port leaves at the upper edge, which faces the taps
+EXITS = {port: "up" for port in PORTS}
 
 # name, model, W, L, drain, gate, source; the body is vss for nfets and vdd for pfets
 DEVICES = """
@@ -61,66 +63,53 @@ XB0A    pfet_lvt  2    8   b0mid1      pgate     vdd
 XB0B    pfet_lvt  2    8   b0mid2      pgate     b0mid1
 XB0C    pfet_lvt  2    8   b0mid3      pgate     b0mid2
 XB0D    pfet_lvt  2    8   leg0        pgate     b0mid3
-XSWF    nfet_lvt  4    0.5 legf        vdd       ncascode
-XSW4    nfet_lvt  4    0.5 leg4        trim4     ncascode
-XSW3    nfet_lvt  4    0.5 leg3        trim3     ncascode
-XSW2    nfet_lvt  4    0.5 leg2        trim2     ncascode
-XSW1    nfet_lvt  4    0.5 leg1        trim1     ncascode
-XSW0    nfet_lvt  4    0.5 leg0        trim0     ncascode
-XTC     nfet      2    4   ib_tail     ncascode  tailmid
-XCC     nfet      2    4   pcascode    ncascode  turnmid
-XC0     nfet      2    8   turnmid     nmirror   vss
-XLC0    pfet_lvt  2    4   ib_leak     pcascode  leakmid
-XLSW    nfet      1    8   leakhigh    range     ib_leak
+XSWF    nfet_lvt  4    0.5 legf        vdd       ncasc
+XSW4    nfet_lvt  4    0.5 leg4        trim4     ncasc
+XSW3    nfet_lvt  4    0.5 leg3        trim3     ncasc
+XSW2    nfet_lvt  4    0.5 leg2        trim2     ncasc
+XSW1    nfet_lvt  4    0.5 leg1        trim1     ncasc
+XSW0    nfet_lvt  4    0.5 leg0        trim0     ncasc
 """
 
-# repeated units: name prefix, numbers, model, W, L, drain, gate, source
+# repeated units of the NMOS master: name prefix, count, model, W, L, drain, gate, source
 UNITS = [
-    ("XM", range(10), "nfet", 2, 8, "nmirror", "nmirror", "vss"),
-    ("XMC", range(10), "nfet", 2, 4, "ncascode", "ncascode", "nmirror"),
-    ("XT", range(1), "nfet", 2, 8, "tailmid", "nmirror", "vss"),
-    ("XT", range(1, 10), "nfet", 2, 8, "tailnine", "nmirror", "vss"),
-    ("XTC", range(1, 10), "nfet", 2, 4, "ib_tail", "ncascode", "tailnine"),
-    ("XD", range(10), "pfet_lvt", 1, 20, "pmirror", "pmirror", "vdd"),
-    ("XDC", range(10), "pfet_lvt", 2, 4, "pcascode", "pcascode", "pmirror"),
-    ("XL", range(1), "pfet_lvt", 1, 20, "leakmid", "pmirror", "vdd"),
-    ("XL", range(1, 10), "pfet_lvt", 1, 20, "leaknine", "pmirror", "vdd"),
-    ("XLC", range(1, 10), "pfet_lvt", 2, 4, "leakhigh", "pcascode", "leaknine"),
-    ("XS", range(10), "pfet_lvt", 1, 20, "schmittmid", "pmirror", "vdd"),
-    ("XSC", range(10), "pfet_lvt", 2, 4, "ib_schmitt", "pcascode", "schmittmid"),
-    ("XO", range(5), "pfet_lvt", 1, 20, "oneshotmid", "pmirror", "vdd"),
-    ("XOC", range(5), "pfet_lvt", 2, 4, "ib_oneshot", "pcascode", "oneshotmid"),
+    ("XM", 10, "nfet", 2, 8, "nbias", "nbias", "vss"),
+    ("XMC", 10, "nfet", 2, 4, "ncasc", "ncasc", "nbias"),
 ]
+
+# The core row mirrors about XB2: the diode and copy units of the PMOS mirror
+# in the order A B B A, with the fixed leg's parallel units at both ends.
+CORE_PMOS = ["XMP1A", "XMP2A", "XMP2B", "XMP1B", "XMP1C", "XMP2C", "XMP2D", "XMP1D"]
+CORE_PMOS_2 = ["XMP1E", "XMP2E", "XMP2F", "XMP1F", "XMP1G", "XMP2G", "XMP2H", "XMP1H"]
+CORE_ROW = ["dummy", "XF1", "XF2"] + CORE_PMOS + ["XB2"] + CORE_PMOS_2 + ["XF3", "XF4", "dummy"]
+
+# The trim row mirrors about XFT2: every leg takes pairs of places at equal
+# distances from the middle, so each leg's centroid is the row's. A series
+# stack runs from the outer unit of a pair inwards and out again.
+TRIM_PAIRS = [("XB0A", "XB0D"), ("XFQ1", "XFQ4"), ("XB4A", "XB4D"), ("XFH1", "XFH2"),
+              ("XB3A", "XB3B"), ("XB1A", "XB1B"), ("XB4B", "XB4C"), ("XFT1", "XFT3"),
+              ("XFQ2", "XFQ3"), ("XB0B", "XB0C")]
+TRIM_ROW = (["dummy"] + [left for left, _ in TRIM_PAIRS] + ["XFT2"]
+            + [right for _, right in reversed(TRIM_PAIRS)] + ["dummy"])
+
+# The master's diode units sit between dummies, with their cascodes and the
+# trim switches beside them.
+MASTER = ["dummy"] + [f"XM{number}" for number in range(10)] + ["dummy"]
+MASTER_CASCODES = [f"XMC{number}" for number in range(10)]
+SWITCHES = ["XSWF", "XSW4", "XSW3", "XSW2", "XSW1", "XSW0"]
 
 # Rows from the bottom up, above the reference resistor, each a list of
 # groups placed left to right. A group shares one implant, well, threshold
 # layer and tap; "dummy" is a unit of the group's size with every terminal on
-# the rail.
-CORE_PMOS = ["XMP1A", "XMP2A", "XMP2B", "XMP1B", "XMP1C", "XMP2C", "XMP2D", "XMP1D"]
-CORE_PMOS_2 = ["XMP1E", "XMP2E", "XMP2F", "XMP1F", "XMP1G", "XMP2G", "XMP2H", "XMP1H"]
-OUTPUT_NMOS = ["XM0", "XT1", "XM1", "XT2", "XM2", "XT3", "XM3", "XT4", "XM4", "XT0", "XC0",
-               "XT5", "XM5", "XT6", "XM6", "XT7", "XM7", "XT8", "XM8", "XT9", "XM9"]
-CASCODE_NMOS = ([f"XMC{index}" for index in range(10)] + ["XCC", "XTC"]
-                + [f"XTC{index}" for index in range(1, 10)])
-CASCODE_PMOS = ([f"XDC{index}" for index in range(10)] + ["XLC0"]
-                + [f"XLC{index}" for index in range(1, 10)]
-                + [f"XSC{index}" for index in range(10)] + [f"XOC{index}" for index in range(5)])
-TRIM_PMOS = ["XB4A", "XB4B", "XB3A", "XB0A", "XB0B", "XFQ1", "XFQ2", "XFT1", "XFT2", "XFH1",
-             "XB1A", "XFH2", "XFT3", "XFQ3", "XFQ4", "XB0C", "XB0D", "XB1B", "XB3B", "XB4C",
-             "XB4D"]
+# the rail. The PMOS rows run the full width, so the trunks that pass them
+# take the side lanes.
 ROWS = [
-    [["dummy"] + OUTPUT_NMOS + ["dummy"]],
-    [CASCODE_NMOS,
-     ["dummy", "XMN2A", "XMN2B", "XMN1", "XMN2C", "XMN2D", "dummy"],
-     ["XSWF", "XSW4", "XSW3", "XSW2", "XSW1", "XSW0"],
-     ["XLSW", "XSSENSE", "XSKICK"]],
-    [["dummy", "XF1", "XF2"] + CORE_PMOS + ["XB2"] + CORE_PMOS_2 + ["XF3", "XF4", "dummy"]],
-    [["dummy"] + TRIM_PMOS + ["dummy"]],
-    [CASCODE_PMOS, ["XSPULL"]],
-] + [
-    [["dummy", f"XD{2 * row}", f"XL{2 * row}", f"XS{2 * row}", f"XO{row}",
-      f"XS{2 * row + 1}", f"XL{2 * row + 1}", f"XD{2 * row + 1}", "dummy"]]
-    for row in range(5)
+    [["dummy", "XMN2A", "XMN2B", "XMN1", "XMN2C", "XMN2D", "dummy"],
+     ["XSSENSE", "XSKICK"],
+     ["XSPULL"]],
+    [CORE_ROW],
+    [TRIM_ROW],
+    [MASTER, MASTER_CASCODES, SWITCHES],
 ]
 
 # The start-up kick capacitor, top plate first, beside the resistor
@@ -140,8 +129,8 @@ def devices():
     for line in DEVICES.strip().splitlines():
         name, model, w, l, drain, gate, source = line.split()
         table[name] = (model, float(w), float(l), drain, gate, source, parts.rail(model))
-    for prefix, numbers, model, w, l, drain, gate, source in UNITS:
-        for number in numbers:
+    for prefix, count, model, w, l, drain, gate, source in UNITS:
+        for number in range(count):
             table[f"{prefix}{number}"] = (model, w, l, drain, gate, source, parts.rail(model))
     return table
 
@@ -164,7 +153,7 @@ def draw_resistor(canvas, x, base, row):
     canvas.box("rpm", poly_left - 0.2, low - 0.46, poly_right + 0.2, high + 0.46)
     canvas.box("npc", poly_left - 0.095, low - 0.095, poly_right + 0.095, high + 0.095)
 
-    # substrate taps below and above, tied to vss
+    # substrate taps below and above, tied to vss at their left ends
     taps = []
     for tap_top in (low - 0.6, high + 0.6 + parts.TAP_HEIGHT):
         middle = parts.tap_strip(canvas, x, poly_right, tap_top)
@@ -184,7 +173,8 @@ def draw_resistor(canvas, x, base, row):
         pad = pads[leg][side]
         canvas.box("met1", pad[0], centres[leg] - 0.125, pad[1], centres[leg + 1] + 0.125)
 
-    # first and last active legs end on the left, at rtop and vss
+    # The first and last active legs end on the left, at rtop and vss. Their
+    # trunks run in the lane left of the resistor, so each join ends at its head.
     for leg, net in ((1, "rtop"), (legs, "vss")):
         via_x = pads[leg][0][0] + 0.13
         parts.via1(canvas, via_x, centres[leg])
@@ -199,7 +189,7 @@ def draw_resistor(canvas, x, base, row):
 def main(out_folder):
     table = devices()
     parts.check_placed(CELL, ROWS, table, others=MIM)
-    floor = parts.Floor(CELL, PORTS, PROBED)
+    floor = parts.LaneFloor(CELL, PORTS, PROBED, EXITS)
     print(f"{CELL}: {len(table)} devices")
 
     # reference resistor at the bottom, then the rows of devices

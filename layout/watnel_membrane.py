@@ -33,7 +33,17 @@ ROWS = [
 ]
 
 # membrane capacitor units, top plate first, in one row above the devices
-MIM = {f"XCM{number}": (22, 22, "vmem", "vss") for number in range(1, 5)}
+MIM = {f"XCM{number}": (23, 23, "vmem", "vss") for number in range(1, 5)}
+
+# The leak row spans the block, so the ports that the channel joins below it
+# leave in lanes past the row's right end, with the vss trunk between imem and
+# reset. In the channel above the charging mirror, imem takes the top track
+# over a vss shield, then vmem and vdd, with reset lowest, so neither imem nor
+# vmem runs beside reset (review L5).
+EXITS = {net: "down" for net in ["vdd", "vss", "ib_leak", "imem", "reset"]}
+LANES = {"right": ["ib_leak", "vdd", "imem", "vss", "reset"]}
+SHIELDED = ["imem"]
+UNDER_SHIELD = ["vmem", "vdd"]
 
 
 def devices():
@@ -61,7 +71,8 @@ def draw_capacitors(canvas, base, row):
 def main(out_folder):
     table = devices()
     parts.check_placed(CELL, ROWS, table, others=MIM)
-    floor = parts.Floor(CELL, PORTS)
+    floor = parts.ShieldedLaneFloor(CELL, PORTS, exits=EXITS, lanes=LANES, shielded=SHIELDED,
+                                    under=UNDER_SHIELD)
     print(f"{CELL}: {len(table)} devices, {len(MIM)} capacitor units")
 
     # devices at the bottom, the capacitor array on top

@@ -46,7 +46,7 @@ XCAPS   nfet      2     2    vss         set         vss       vss
 """
 
 # timing capacitor, top plate first
-MIM = {"XCR": (16, 16, "ramp", "vss")}
+MIM = {"XCR": (14, 14, "ramp", "vss")}
 TIMING = ("mim", *MIM["XCR"])
 
 # met2 pitch of the source and drain joins in the short-gate group
@@ -141,6 +141,31 @@ def add_rows(floor, rows, table):
         floor.add(lambda canvas, base, row, resolved=resolved: draw_row(canvas, resolved, 0.8, base, row))
 
 
+def draw_ring(canvas):
+    """A vss p+ tap ring around the whole block (review L4): the one-shot is the
+    only rail-to-rail block beside the analog ones. The ring's lower side is
+    joined on met1 to the tap strip of each group in the bottom row, which are
+    on vss; every port still leaves on its met3 trunk, over the ring."""
+    box = canvas.cell.dbbox()
+    width = parts.PTAP_WIDTH
+    outer = parts.RING_CLEAR + width
+    low = parts.tap_ring(canvas, box.left - outer, box.bottom - outer,
+                         box.right + outer, box.top + outer)
+
+    # the bottom row's tap strips have their top edge at -TAP_GAP
+    strip_top = -parts.TAP_GAP
+    middle = strip_top - parts.TAP_HEIGHT / 2
+    taps = canvas.cell.shapes(canvas.index["tap"])
+    strips = [shape.dbox for shape in taps.each()
+              if abs(shape.dbox.top - strip_top) < 1e-6 and abs(shape.dbox.height() - parts.TAP_HEIGHT) < 1e-6]
+    if not strips:
+        raise SystemExit(f"{CELL}: no tap strip in the bottom row to tie the ring to")
+    for strip in strips:
+        x = strip.left + 0.3
+        canvas.box("met1", x - 0.145, low, x + 0.145, middle)
+    print(f"{CELL}: vss tap ring tied at {len(strips)} strips")
+
+
 def main(out_folder):
     table = devices()
     devices_only = [[group[1] if group[0] == "short" else group for group in groups if group[0] != "mim"]
@@ -150,7 +175,9 @@ def main(out_folder):
     print(f"{CELL}: {len(table)} devices and {len(MIM)} capacitor")
 
     add_rows(floor, ROWS, table)
-    floor.build().write(out_folder)
+    canvas = floor.build()
+    draw_ring(canvas)
+    canvas.write(out_folder)
 
 
 if __name__ == "__main__":

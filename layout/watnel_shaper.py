@@ -78,6 +78,15 @@ BANK_LOW, BANK_HIGH = bank_rows()
 # well, gate, source and drain on vdd, so it is off and loads neither input.
 PAIR = ["dummy", "XMPI1", "XMPR1", "XMPR2", "XMPI2", "dummy"]
 
+# The pair's wells stand PAIR_GAP apart with a vss p+ tap column in each gap,
+# and no trunk crosses a well: the trunks that pass the pair's row run through
+# the gaps, so each half lies under its own stubs alone (review L1).
+#
+# With a gap of 3.02 um the wells repeat every 20.8 um, 26 trunk slots (0.8 um),
+# and starting the row at PAIR_X leaves three free slots in every gap.
+PAIR_GAP = 3.02
+PAIR_X = 1.22
+
 # Rectifying load fingers in the order A B B A A B B A, so the diode and its
 # copy share one centroid.
 LOAD = ["dummy", "XMNI/1", "XMNC/1", "XMNC/2", "XMNI/2",
@@ -110,13 +119,25 @@ def devices():
     return table
 
 
+def add_rows(floor, table):
+    """Add each row to the floor, from the bottom up, the pair's row with its
+    tapped gaps and the others as parts.add_rows draws them."""
+    for groups in ROWS:
+        if groups == [("apart", PAIR)]:
+            units = parts.resolve(groups[0], table, FINGERS)[1]
+            floor.add(lambda canvas, base, row, units=units:
+                      parts.draw_apart_tapped(canvas, units, PAIR_X, base, row, PAIR_GAP)[1])
+        else:
+            parts.add_rows(floor, [groups], table, FINGERS)
+
+
 def main(out_folder):
     table = devices()
     parts.check_placed(CELL, ROWS, table, FINGERS)
     floor = parts.Floor(CELL, PORTS, PROBED)
     print(f"{CELL}: {len(table)} devices")
 
-    parts.add_rows(floor, ROWS, table, FINGERS)
+    add_rows(floor, table)
     floor.build().write(out_folder)
 
 

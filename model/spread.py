@@ -8,13 +8,13 @@ from model.rate import ModelError
 
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
 
-# threshold mismatch coefficient A_VT in V um, the vth0_slope of each device in
-# the kit's Monte Carlo parameter set (sky130 invariant parameters)
+# threshold mismatch coefficient A_VT in V um, sw_mm_vth0 of each device in the
+# kit's models_global.spice
 A_VT = {
     "nfet": 3.356e-3,
     "nfet_lvt": 5.456e-3,
     "pfet": 5.856e-3,
-    "pfet_lvt": 13.89e-3,
+    "pfet_lvt": 10.89e-3,
 }
 
 # weak-inversion slope factor taken for every device

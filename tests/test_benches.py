@@ -140,6 +140,17 @@ def test_tuning_missing_rate_fails():
         tuning.figures({"high": (0, HIGH_CURVE[:4]), "low": (0, LOW_CURVE)})
 
 
+@pytest.mark.parametrize("rates", [[7.25, 17.0, 25.4, 32.5, 38.1], [38.1, 32.5, 25.4, 17.0, 7.25]])
+def test_tuning_silent_run_covers_two_slowest_intervals(rates):
+    lengths = {60: 0.56, 120: 0.23, 300: 0.15}
+    assert tuning.silent_length(rates, lengths) == pytest.approx(2 / 7.25, rel=1e-9)
+
+
+def test_tuning_silent_run_without_a_slowest_rate_takes_the_longest_run():
+    lengths = {60: 0.56, 120: 0.23, 300: 0.15}
+    assert tuning.silent_length([0.0, 17.0, 25.4, 32.5, 38.1], lengths) == 0.56
+
+
 def test_plot_reads_the_tuning_figures(tmp_path):
     values = tuning.figures({"high": (0, HIGH_CURVE), "low": (0, LOW_CURVE)})
     values |= {"rate_high_minus50mv_hz": 0.0, "rate_low_minus50mv_hz": 0.0}
@@ -214,7 +225,7 @@ def test_held_core_sets_the_trim_bits():
     assert [line for line in lines if line.startswith("Vtrim")] == [
         "Vtrim0 trim0 0 {vdd*1}", "Vtrim1 trim1 0 {vdd*0}", "Vtrim2 trim2 0 {vdd*1}",
         "Vtrim3 trim3 0 {vdd*1}", "Vtrim4 trim4 0 {vdd*0}"]
-    assert sum(line.startswith("X") for line in lines) == 5
+    assert sum(line.startswith("X") for line in lines) == 6
 
 
 def spike_trace(starts_and_widths, vdd=1.8, length=20e-3):

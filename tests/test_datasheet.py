@@ -50,3 +50,19 @@ def test_table_goes_between_the_markers_once(tmp_path):
         datasheet.replace_between("no markers", "new", "doc")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.replace_between(text + text, "new", "doc")
+
+
+@pytest.mark.parametrize("values", [[355.0, 380.0], [380.0, 355.0]])
+def test_margin_to_the_nearer_limit_in_either_order(values):
+    assert datasheet.margin({"min": 300, "max": 408}, values) == pytest.approx(100 * 28 / 408)
+    assert datasheet.margin({"max": 450}, values) == pytest.approx(100 * 70 / 450)
+    assert datasheet.margin({"min": 240}, values) == pytest.approx(100 * 115 / 240)
+
+
+def test_margin_of_a_missed_limit_is_negative():
+    assert datasheet.margin({"min": 8}, [8.8, 7.6]) == pytest.approx(-5.0)
+
+
+def test_margin_of_a_zero_limit_or_no_value_is_none():
+    assert datasheet.margin({"max": 0}, [0.0]) is None
+    assert datasheet.margin({"min": 8}, []) is None

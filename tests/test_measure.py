@@ -291,20 +291,20 @@ def test_predicted_charge_garbled_fails(interval, width, ratio):
         measure.predicted_charge(interval, width, ratio)
 
 
-def test_run_length_holds_the_first_charge_and_two_intervals():
-    assert measure.run_length(14.4e-3, 0.27e-3, 1.5, 1.0) == pytest.approx(1.5 * (3 * 14.4e-3 + 2 * 0.27e-3))
+def test_run_length_holds_the_first_charge_and_one_interval():
+    assert measure.run_length(14.4e-3, 0.27e-3, 1.5, 1.0) == pytest.approx(1.5 * (2 * 14.4e-3 + 0.27e-3))
     assert measure.run_length(float("inf"), 0.27e-3, 1.5, 1.0) == 1.0
     with pytest.raises(measure.MeasurementError):
         measure.run_length(float("nan"), 0.27e-3, 1.5, 1.0)
 
 
 def test_longer_run_from_the_first_spike():
-    # a first spike 40 ms after the step asks for three charges and two widths, with margin
+    # a first spike 40 ms after the step asks for two charges and one width, with margin
     assert measure.longer_run([1e-3, 43e-3], 3e-3, 0.27e-3, 30e-3, 1.5, 1.0) == pytest.approx(
-        1.5 * (3 * 40e-3 + 2 * 0.27e-3))
+        1.5 * (2 * 40e-3 + 0.27e-3))
     # never shorter than twice the last run, never beyond the cap
     assert measure.longer_run([4e-3], 3e-3, 0.27e-3, 30e-3, 1.5, 1.0) == pytest.approx(60e-3)
     assert measure.longer_run([900e-3], 3e-3, 0.27e-3, 0.9, 1.5, 1.0) == 1.0
     assert measure.longer_run([], 3e-3, 0.27e-3, 30e-3, 1.5, 1.0) == 1.0
     with pytest.raises(measure.MeasurementError):
-        measure.longer_run([5e-3, 8e-3, 11e-3], 3e-3, 0.27e-3, 30e-3, 1.5, 1.0)
+        measure.longer_run([5e-3, 8e-3], 3e-3, 0.27e-3, 30e-3, 1.5, 1.0)

@@ -74,12 +74,12 @@ def test_known_answer(tmp_path):
     write_ranges(tmp_path)
     figures = membrane.figures_membrane(tmp_path, "typ")
 
-    # 3.939 pF over 1.0 V at 1.9 nA less a tenth of 2 nA
-    assert figures["high_expected_ms"] == pytest.approx(2.3170, rel=1e-3)
+    # 4.302 pF over 1.0 V at 1.9 nA less a tenth of 2 nA
+    assert figures["high_expected_ms"] == pytest.approx(2.5306, rel=1e-3)
     assert figures["high_rise_ms"] == pytest.approx(2.7, abs=2e-3)
-    assert figures["high_rise_error_pct"] == pytest.approx(16.53, abs=0.1)
+    assert figures["high_rise_error_pct"] == pytest.approx(6.69, abs=0.1)
     assert figures["low_rise_ms"] == pytest.approx(27.0, abs=0.02)
-    assert figures["low_expected_ms"] == pytest.approx(23.170, rel=1e-3)
+    assert figures["low_expected_ms"] == pytest.approx(25.306, rel=1e-3)
 
     # the clear crosses 50 mV after 1.75 of 1.8 V of a 3.6 us fall
     assert figures["high_reset_us"] == pytest.approx(3.5, abs=0.02)
@@ -91,7 +91,7 @@ def test_known_answer(tmp_path):
 def test_slow_corner_capacitance_moves_the_prediction(tmp_path):
     write_ranges(tmp_path)
     figures = membrane.figures_membrane(tmp_path, "high")
-    assert figures["high_expected_ms"] == pytest.approx(2.3170 * 1.1278, rel=3e-3)
+    assert figures["high_expected_ms"] == pytest.approx(2.5306 * 1.1271, rel=3e-3)
 
 
 @pytest.mark.parametrize("high, low", [

@@ -171,7 +171,7 @@ def test_pair_sigma_known_answer():
 def test_current_sigma_is_relative_to_the_current():
     one = spread.current_sigma(1e-9, "pfet_lvt", 256, 256, 27.0)
     assert spread.current_sigma(2e-9, "pfet_lvt", 256, 256, 27.0) == pytest.approx(2 * one)
-    expected = 1e-9 * 13.89e-3 * math.sqrt(2 / 256) / (1.3 * 8.617333e-5 * 300.15)
+    expected = 1e-9 * 10.89e-3 * math.sqrt(2 / 256) / (1.3 * 8.617333e-5 * 300.15)
     assert one == pytest.approx(expected, rel=1e-9)
 
 
@@ -225,3 +225,8 @@ def test_first_trip_refuses_a_second_firing_or_none():
     time, fire = ramp_fire([], [])
     with pytest.raises(measure.MeasurementError):
         bench.first_trip(time, fire, 1.8)
+
+
+def test_mismatch_coefficients_are_the_kit_cards():
+    # sw_mm_vth0 of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt in models_global.spice
+    assert spread.A_VT == {"nfet": 3.356e-3, "nfet_lvt": 5.456e-3, "pfet": 5.856e-3, "pfet_lvt": 10.89e-3}

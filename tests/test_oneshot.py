@@ -16,7 +16,7 @@ def pulse(time, start, width, edge=1e-6):
     return np.clip((time - start) / edge + 0.5, 0, 1) * np.clip((start + width - time) / edge + 0.5, 0, 1)
 
 
-def bench_trace(widths=(270e-6,) * 3, powerup=None, extra=None, skip_reset=None,
+def bench_trace(widths=(193e-6,) * 3, powerup=None, extra=None, skip_reset=None,
                 stuck=None, weak_load=False, step=1e-6):
     """A one-shot trace as the bench writes it: a fire pulse at each edge, and
     a spike, a reset and a set latch for each width."""
@@ -54,18 +54,18 @@ def run(folder, **options):
 
 
 def test_known_answer(tmp_path):
-    print("one-shot: three clean spikes of 270 us")
+    print("one-shot: three clean spikes of 193 us")
     figures = run(tmp_path)
     assert figures["function"] == 1
     assert figures["spikes"] == 3 and figures["resets"] == 3
     assert figures["powerup_spikes"] == 0
     for number in (1, 2, 3):
-        assert figures[f"width{number}_us"] == pytest.approx(270.0, abs=1.0)
+        assert figures[f"width{number}_us"] == pytest.approx(193.0, abs=1.0)
     assert figures["set_max_v"] == pytest.approx(0.0, abs=1e-3)
     assert figures["set_b_min_v"] == pytest.approx(VDD, abs=1e-3)
 
 
-@pytest.mark.parametrize("width", [135e-6, 540e-6])
+@pytest.mark.parametrize("width", [96e-6, 386e-6])
 def test_width_off_by_two_fails(tmp_path, width):
     print(f"one-shot: spikes of {width * 1e6:.0f} us")
     figures = run(tmp_path, widths=(width,) * 3)
@@ -73,12 +73,12 @@ def test_width_off_by_two_fails(tmp_path, width):
     assert figures["function"] == 0
 
 
-@pytest.mark.parametrize("widths", [(250e-6, 300e-6, 270e-6), (300e-6, 270e-6, 250e-6)])
+@pytest.mark.parametrize("widths", [(170e-6, 220e-6, 193e-6), (220e-6, 193e-6, 170e-6)])
 def test_widths_worst_in_any_order(tmp_path, widths):
     print(f"one-shot: widths {widths}")
     figures = run(tmp_path, widths=widths)
-    assert figures["width_min_us"] == pytest.approx(250.0, abs=1.0)
-    assert figures["width_max_us"] == pytest.approx(300.0, abs=1.0)
+    assert figures["width_min_us"] == pytest.approx(170.0, abs=1.0)
+    assert figures["width_max_us"] == pytest.approx(220.0, abs=1.0)
     assert figures["function"] == 1
 
 

@@ -17,26 +17,34 @@ def test_unknown_bench_fails():
 
 # startup
 
-def write_startup(folder, fast_settle, slow_settle, target=20e-9):
+def write_startup(folder, fast_settle, slow_settle, target=20e-9, low=None):
+    """Start-up traces of both ranges; low gives the low range its own (fast, slow) settling."""
     time = np.linspace(0, 11e-3, 11001)
     names = ("ib_tail", "ib_leak", "ib_schmitt", "ib_oneshot")
-    lines = []
-    for output in names:
-        lines.append(f"i(vsense_{output}) = {target:.6e}")
-    lines += ["ramp_end_fast = 1.0e-05", "ramp_end_slow = 1.0e-03"]
-    (folder / "startup_target.txt").write_text("\n".join(lines) + "\n")
-    for ramp, settle, end in (("fast", fast_settle, 1e-5), ("slow", slow_settle, 1e-3)):
-        current = np.where(time < end + settle, 0.0, target)
-        columns = {"time": time}
-        for output in names:
-            columns[f"i(vsense_{output})"] = current
-        write_trace(folder / f"startup_{ramp}.txt", columns)
+    settles = {"high": (fast_settle, slow_settle), "low": low or (fast_settle, slow_settle)}
+    for band, (fast, slow) in settles.items():
+        lines = [f"i(vsense_{output}) = {target:.6e}" for output in names]
+        lines += ["ramp_end_fast = 1.0e-05", "ramp_end_slow = 1.0e-03"]
+        (folder / f"startup_target_{band}.txt").write_text("\n".join(lines) + "\n")
+        for ramp, settle, end in (("fast", fast, 1e-5), ("slow", slow, 1e-3)):
+            current = np.where(time < end + settle, 0.0, target)
+            columns = {"time": time}
+            for output in names:
+                columns[f"i(vsense_{output})"] = current
+            write_trace(folder / f"startup_{ramp}_{band}.txt", columns)
 
 
 @pytest.mark.parametrize("fast, slow", [(0.5e-3, 1.5e-3), (1.5e-3, 0.5e-3)])
 def test_startup_takes_the_slower_ramp(tmp_path, fast, slow):
     write_startup(tmp_path, fast, slow)
     assert post.figures_startup(tmp_path)["settle_ms"] == pytest.approx(1.5, abs=2e-3)
+
+
+@pytest.mark.parametrize("high, low", [((0.5e-3, 0.9e-3), (1.3e-3, 0.4e-3)), ((1.3e-3, 0.4e-3), (0.5e-3, 0.9e-3))])
+def test_startup_takes_the_slower_range(tmp_path, high, low):
+    write_startup(tmp_path, *high, low=low)
+    figures = post.figures_startup(tmp_path)
+    assert figures["settle_ms"] == pytest.approx(1.3, abs=2e-3)
 
 
 def test_startup_dead_reference_gives_run_length(tmp_path):
@@ -46,7 +54,14 @@ def test_startup_dead_reference_gives_run_length(tmp_path):
 
 def test_startup_garbled_target_fails(tmp_path):
     write_startup(tmp_path, 0.5e-3, 0.5e-3)
-    (tmp_path / "startup_target.txt").write_text("i(vsense_ib_tail) = twenty\n")
+    (tmp_path / "startup_target_low.txt").write_text("i(vsense_ib_tail) = twenty\n")
+    with pytest.raises(measure.MeasurementError):
+        post.figures_startup(tmp_path)
+
+
+def test_startup_missing_range_fails(tmp_path):
+    write_startup(tmp_path, 0.5e-3, 0.5e-3)
+    (tmp_path / "startup_slow_low.txt").unlink()
     with pytest.raises(measure.MeasurementError):
         post.figures_startup(tmp_path)
 
@@ -118,6 +133,33 @@ def test_interval_charge_grows_with_the_interval():
     assert long / short == pytest.approx(2.0, rel=0.05)
 
 
+GRID = np.arange(0, 0.31, 0.03)
+
+
+def test_input_for_current_past_the_leak():
+    # the leak holds the net current negative up to 30 mV, then it rises by 1 nA per 30 mV
+    currents = np.where(GRID <= 0.03, -0.2e-9, (GRID - 0.03) / 0.03 * 1e-9)
+    assert jitter.input_for_current(GRID, currents, 2.5e-9) == pytest.approx(0.105, abs=1e-6)
+
+
+def test_input_for_current_not_rising_fails():
+    currents = (GRID / 0.03) * 1e-9
+    currents[6] = currents[5]
+    with pytest.raises(measure.MeasurementError, match="does not rise"):
+        jitter.input_for_current(GRID, currents, 2.5e-9)
+
+
+@pytest.mark.parametrize("current", [20e-9, -1e-9])
+def test_input_for_current_off_the_grid_fails(current):
+    with pytest.raises(measure.MeasurementError, match="no input"):
+        jitter.input_for_current(GRID, (GRID / 0.03) * 1e-9, current)
+
+
+def test_input_for_current_garbled_grid_fails():
+    with pytest.raises(measure.MeasurementError, match="grid"):
+        jitter.input_for_current(GRID, (GRID[:-1] / 0.03) * 1e-9, 2.5e-9)
+
+
 def test_values_in_log_pass_over_progress(tmp_path):
     log = tmp_path / "command.log"
     log.write_text("search: code 14 gives 370.9 Hz\ntrim_code = 14\nmodel: high range 60 mV\n"
@@ -137,3 +179,67 @@ def test_values_in_log_missing_or_garbled_fail(tmp_path):
     garbled.write_text("error_pct_fs = 0.7x9\n")
     with pytest.raises(measure.MeasurementError):
         post.read_values_in_log(garbled)
+
+
+# tap
+
+def write_tap(folder, errors=None, master=20e-9):
+    """Tap operating points at their design ratios, with errors {(master, band, output): fraction}."""
+    errors = errors or {}
+    for name in post.TAP_MASTERS:
+        for band, ratios in post.TAP_RATIOS.items():
+            lines = [f"i(vsense_master) = {-master:.6e}"]
+            for output, ratio in ratios.items():
+                current = ratio * master * (1 + errors.get((name, band, output), 0.0))
+                lines.append(f"i(vsense_{output}) = {current:.6e}")
+            (folder / f"{name}_{band}.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_tap_at_design_ratios_passes(tmp_path):
+    write_tap(tmp_path)
+    figures = post.figures_tap(tmp_path)
+    assert figures["worst_error_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["function"] == 1
+
+
+def test_tap_leak_doubled_fails(tmp_path):
+    write_tap(tmp_path, {("nominal", "low", "ib_leak"): 1.0})
+    figures = post.figures_tap(tmp_path)
+    assert figures["ib_leak_low_master_nominal_error_pct"] == pytest.approx(100.0, rel=1e-3)
+    assert figures["function"] == 0
+
+
+@pytest.mark.parametrize("first, second", [(0.03, -0.06), (-0.06, 0.03)])
+def test_tap_takes_the_worst_error_in_either_order(tmp_path, first, second):
+    write_tap(tmp_path, {("low", "high", "ib_schmitt"): first, ("high", "high", "ib_oneshot"): second})
+    figures = post.figures_tap(tmp_path)
+    assert figures["worst_error_pct"] == pytest.approx(6.0, rel=1e-3)
+    assert figures["function"] == 0
+
+
+def test_tap_inside_tolerance_passes(tmp_path):
+    write_tap(tmp_path, {("nominal", "high", "ib_tail"): -0.04})
+    figures = post.figures_tap(tmp_path)
+    assert figures["worst_error_pct"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["function"] == 1
+
+
+def test_tap_missing_output_fails(tmp_path):
+    write_tap(tmp_path)
+    (tmp_path / "high_low.txt").write_text("i(vsense_master) = -2e-08\n")
+    with pytest.raises(measure.MeasurementError, match="no"):
+        post.figures_tap(tmp_path)
+
+
+def test_tap_garbled_file_fails(tmp_path):
+    write_tap(tmp_path)
+    (tmp_path / "nominal_high.txt").write_text("i(vsense_master) = twenty\n")
+    with pytest.raises(measure.MeasurementError):
+        post.figures_tap(tmp_path)
+
+
+def test_tap_missing_file_fails(tmp_path):
+    write_tap(tmp_path)
+    (tmp_path / "low_low.txt").unlink()
+    with pytest.raises(measure.MeasurementError, match="cannot read"):
+        post.figures_tap(tmp_path)

@@ -28,7 +28,8 @@ def test_top_level_takes_the_channel_from_the_netlist(tmp_path):
 @pytest.mark.parametrize("top_level", [False, None])
 def test_block_netlists_take_the_channel_schematic(tmp_path, top_level):
     line = channel.channel_include(environment(tmp_path, BLOCKS, top_level))
-    assert line == f".include {spice.ROOT / 'cells/watnel.spice'}\n"
+    assert line == (f".include {spice.ROOT / 'cells/watnel_slice.spice'}\n"
+                    f".include {spice.ROOT / 'cells/watnel.spice'}\n")
 
 
 def test_top_level_without_an_extracted_channel_fails(tmp_path):

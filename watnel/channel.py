@@ -14,10 +14,13 @@ FULL_SCALE = 0.3
 # once the reference has settled (within 2 ms) and any power-up spike has ended.
 INPUT_STEP = 3e-3
 
-# A search run holds a single spike below about 170 Hz, whose rate bound is then
-# still below the target, so the bisection turns the right way.
-SEARCH_RUN = 12e-3
-FULL_SCALE_RUN = {True: 20e-3, False: 150e-3}
+# A search run holds three spikes from about 300 Hz up, so the codes around the
+# target are read from whole intervals, and a single spike below about 200 Hz,
+# whose rate bound is then still below the target, so the bisection turns the
+# right way.
+SEARCH_RUN = 10e-3
+# A full-scale run holds at least three spikes down to 270 Hz (high) and 32 Hz (low).
+FULL_SCALE_RUN = {True: 12e-3, False: 100e-3}
 # A 20 us step let gear integration flip a set latch at ff, 70 C and 1.62 V, so that one
 # spike read as two; at 10 us the high-range periods agree with a 0.5 us run within 0.3%.
 MAX_STEP = {True: 10e-6, False: 50e-6}
@@ -39,11 +42,14 @@ TOP_LEVEL_MAX_STEP = {True: 1e-6, False: 5e-6}
 PRECISION = "set numdgt=15\n"
 SPLIT_PULSE = 50e-6
 SPLIT_RETRIES = 2
-RUN_MARGIN = 1.5
+# A run that holds fewer than two spikes is repeated once, longer, so the
+# margin covers only the usual error of the predicted charge time.
+RUN_MARGIN = 1.25
 RUN_CAP = {True: 1.0, False: 5.0}
 BAND = {True: "high", False: "low"}
 
-SCHEMATIC = spice.ROOT / "cells/watnel.spice"
+# levels above the leaf blocks, which the configuration does not list
+LEVELS = (spice.ROOT / "cells/watnel_slice.spice", spice.ROOT / "cells/watnel.spice")
 DEFINES_CHANNEL = re.compile(r"^\s*\.subckt\s+watnel\s", re.IGNORECASE | re.MULTILINE)
 
 
@@ -93,7 +99,7 @@ def channel_include(env):
         return ""
     if defined:
         raise spice.SimulationError(f"{env['netlist']} holds a watnel of its own: run the top-level bench")
-    return f".include {SCHEMATIC}\n"
+    return "".join(f".include {level}\n" for level in LEVELS)
 
 
 def max_step(env, high_range):
@@ -241,14 +247,14 @@ def full_scale(env, code, vint, high_range):
 def sized_run(env, name, vint, offset, high_range, code, charge, width, cap=None):
     """Run at an input below full scale, sized for its predicted charge time.
 
-    A run that still holds fewer than three spikes is repeated once, longer, as
+    A run that still holds fewer than two spikes is repeated once, longer, as
     long as it is shorter than the cap, which is the range's RUN_CAP unless a
     shorter one is given.
     """
     cap = RUN_CAP[high_range] if cap is None else min(cap, RUN_CAP[high_range])
     length = measure.run_length(charge, width, RUN_MARGIN, cap)
     trace = transient(env, name, vint, offset, high_range, code, length, MAX_STEP[high_range])
-    if trace.edges().size < 3 and length < cap:
+    if trace.edges().size < 2 and length < cap:
         longer = measure.longer_run(trace.edges(), trace.start, width, length, RUN_MARGIN, cap)
         print(f"{name}: {trace.edges().size} spikes in {length * 1e3:.4g} ms, run again for {longer * 1e3:.4g} ms",
               flush=True)

@@ -8,8 +8,8 @@ from pathlib import Path
 
 from watnel import spice
 
-CONFIGS = ("watnel", "watnel_channel", "watnel_bias", "watnel_shaper", "watnel_membrane", "watnel_schmitt",
-           "watnel_oneshot")
+CONFIGS = ("watnel", "watnel_channel", "watnel_bias", "watnel_tap", "watnel_shaper", "watnel_membrane",
+           "watnel_schmitt", "watnel_oneshot")
 CORNERS = ("typical", "slow_cold", "fast_hot")
 SOURCE = {
     "watnel": "extracted blocks, hand-written top level",
@@ -69,6 +69,21 @@ def worst(row, values):
     return f"{high:.4g}" if "max" in row else f"{low:.4g}"
 
 
+def margin(row, values):
+    """Smallest distance of any value to its nearest limit, as a share of that
+    limit in percent, or None where a limit is zero or there is no value."""
+    limits = [row[key] for key in ("min", "max") if key in row]
+    if not values or not limits or any(limit == 0 for limit in limits):
+        return None
+    distances = []
+    for value in values:
+        if "min" in row:
+            distances.append((value - row["min"]) / abs(row["min"]))
+        if "max" in row:
+            distances.append((row["max"] - value) / abs(row["max"]))
+    return 100 * min(distances)
+
+
 def limit_text(row):
     parts = []
     if "min" in row:
@@ -80,12 +95,14 @@ def limit_text(row):
 
 def table(build):
     """Markdown table of every row of every configuration, worst figure at each corner."""
-    lines = ["| Row | Limit | Unit | typical | slow_cold | fast_hot | Source | Run |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = ["| Row | Limit | Unit | typical | slow_cold | fast_hot | Margin | Source | Run |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for config in CONFIGS:
         records = read_values(Path(build) / config / "spec" / "values.csv")
         for row in rows_of(f"signoff/{config}.toml"):
             found = [record for record in records if record["row"] == row["name"]]
+            least = margin(row, [record["value"] for record in found])
+            margin_text = "–" if least is None else f"{least:.1f}%"
             if not found:
                 cells = ["not measured"] * len(CORNERS)
             else:
@@ -99,7 +116,7 @@ def table(build):
             if row.get("samples"):
                 name += f", sigma of {row['samples']} mismatch samples"
             lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | {' | '.join(cells)} | "
-                         f"{source} | signoff run signoff/{config}.toml |")
+                         f"{margin_text} | {source} | signoff run signoff/{config}.toml |")
     return "\n".join(lines)
 
 

@@ -7,7 +7,7 @@ import numpy as np
 from watnel import channel, measure, post, spice, trim
 
 TARGET_HZ = 40.0
-SEARCH_STEPS = 7
+CORRECTIONS = 1
 CURRENT_GRID_MV = tuple(range(0, 301, 10))
 LOW_FREQUENCY_HZ = 0.01
 HOLD_OHMS = 1e6
@@ -30,32 +30,46 @@ def choose_range(env, vint, code):
     raise measure.MeasurementError(f"neither range reaches {TARGET_HZ:.0f} Hz at full scale")
 
 
-def find_input(env, vint, code, high, rate_full, width):
-    """Bisect the input for 40 Hz in one range, with a bounded number of runs.
+def input_for_current(grid, currents, current):
+    """Input at which the net membrane current reaches current, interpolated on
+    the rising part of the grid above the last input with no net current."""
+    grid, currents = np.asarray(grid, dtype=float), np.asarray(currents, dtype=float)
+    if grid.shape != currents.shape or grid.size < 2:
+        raise measure.MeasurementError("the current grid needs two or more points, one current each")
+    rising = int(np.nonzero(currents <= 0)[0][-1]) if (currents <= 0).any() else 0
+    grid, currents = grid[rising:], currents[rising:]
+    if np.any(np.diff(currents) <= 0):
+        raise measure.MeasurementError("the net membrane current does not rise with the input")
+    if not currents[0] <= current <= currents[-1]:
+        raise measure.MeasurementError(f"no input on the grid gives {current * 1e9:.4g} nA")
+    return float(np.interp(current, currents, grid))
 
-    Each run is sized from the charge time predicted by the net membrane
-    current at its input, interpolated on a grid of operating points.
+
+def find_input(env, vint, code, high, rate_full, width):
+    """Input for 40 Hz in one range, predicted from the net membrane current and
+    corrected once from a run.
+
+    The charge time goes as the inverse of the net current, so the full-scale
+    interval and width give the current for 40 Hz, and the input for it is
+    interpolated on a grid of operating points. The current is then scaled by
+    the charge time that the run measured against the one wanted.
     """
     points = [(vint, input_mv / 1000, high) for input_mv in CURRENT_GRID_MV]
     currents = channel.net_currents(env, "jitter_current", code, points)
     grid = np.array(CURRENT_GRID_MV) / 1000
+    wanted = 1 / TARGET_HZ - width
+    current = currents[-1] * (1 / rate_full - width) / wanted
 
-    def rate(name, offset):
-        current = float(np.interp(offset, grid, currents))
+    for step in range(CORRECTIONS + 1):
+        offset = input_for_current(grid, currents, current)
         charge = channel.charge_times(1 / rate_full, width, [current], currents[-1])[0]
-        return channel.sized_run(env, name, vint, offset, high, code, charge, width).rate()
-
-    below, above = 0.0, channel.FULL_SCALE
-    for step in range(SEARCH_STEPS):
-        middle = (below + above) / 2
-        value = rate(f"jitter_step{step}", middle)
-        print(f"jitter: step {step}, {middle * 1e3:.1f} mV gives {value:.2f} Hz", flush=True)
-        if value < TARGET_HZ:
-            below = middle
-        else:
-            above = middle
-    offset = (below + above) / 2
-    return offset, rate("jitter_rate", offset)
+        value = channel.sized_run(env, f"jitter_step{step}", vint, offset, high, code, charge, width).rate()
+        print(f"jitter: step {step}, {offset * 1e3:.1f} mV gives {value:.2f} Hz", flush=True)
+        if not value > 0 or not 1 / value > width:
+            raise measure.MeasurementError(f"jitter: {value:.4g} Hz at {offset * 1e3:.1f} mV")
+        if step < CORRECTIONS:
+            current *= (1 / value - width) / wanted
+    return offset, value
 
 
 def noise_body(vint, offset, code, high=False):
@@ -121,6 +135,7 @@ def main():
     print(f"jitter_rate_hz = {rate:.6g}")
     print(f"jitter_net_current_na = {net * 1e9:.6g}")
     print(f"isi_jitter_pct = {sigma / period * 100:.6g}")
+    print(f"cpu_s = {spice.cpu_seconds():.6g}")
     return 0
 
 

@@ -182,24 +182,28 @@ def predicted_charge(interval, width, ratio):
 
 
 def run_length(charge, width, margin, cap):
-    """Run after the input step that holds the first charge and two intervals, with margin."""
+    """Run after the input step that holds the first charge and one interval, with margin.
+
+    Two spikes give one whole interval, which agreed with the later intervals
+    of the same runs within 0.4% over the corners.
+    """
     if not margin >= 1 or not cap > 0:
         raise MeasurementError("margin must be 1 or more and the cap positive")
     if not charge > 0:
         raise MeasurementError("the charge time must be positive")
-    return min(margin * (3 * charge + 2 * width), cap)
+    return min(margin * (2 * charge + width), cap)
 
 
 def longer_run(edges, start, width, length, margin, cap):
-    """Length of one more run where a run of length held fewer than three spikes.
+    """Length of one more run where a run of length held fewer than two spikes.
 
     A first spike gives the charge time directly. With no spike the next run is
     the cap. The result is at least twice the last length and at most the cap.
     """
     edges = np.asarray(edges, dtype=float)
     edges = edges[edges > start]
-    if edges.size >= 3:
-        raise MeasurementError("the run already holds three spikes")
+    if edges.size >= 2:
+        raise MeasurementError("the run already holds two spikes")
     if edges.size == 0:
         return cap
     return min(max(run_length(edges[0] - start, width, margin, cap), 2 * length), cap)

@@ -15,7 +15,7 @@ MIM_DENSITY = {
     "low": (1.778e-15, 0.03e-15),
 }
 MIM_UNITS = 4
-MIM_SIDE = 22.0
+MIM_SIDE = 23.0
 
 RANGES = ("high", "low")
 COLUMNS = ("time", "v(vmem)", "v(reset)", "v(vdd)", "i(vsense_imem)", "i(vsense_ib_leak)")
@@ -31,7 +31,7 @@ HOLD_LIMIT = 0.030
 EDGE_GUARD = 1e-6
 RESET_LEVEL = 0.050
 
-# A reset that clears within 10 us leaves vmem at ground for 96% of the 270 us
+# A reset that clears within 10 us leaves vmem at ground for 95% of the 190 us
 # spike width, which is also the refractory time.
 RESET_TIME_LIMIT = 10e-6
 

@@ -67,7 +67,8 @@ def bias(code, ramp=False):
     else:
         lines = ["Vsupply vdd 0 {vdd}", "Vrange range 0 {vdd}"]
         lines += [f"Vtrim{bit} trim{bit} 0 {{vdd*{bits[bit]}}}" for bit in range(5)]
-    lines.append("Xbias vdd 0 range trim4 trim3 trim2 trim1 trim0 ib_tail ib_leak ib_schmitt ib_oneshot watnel_bias")
+    lines.append("Xbias vdd 0 trim4 trim3 trim2 trim1 trim0 nbias ncasc watnel_bias")
+    lines.append("Xtap vdd 0 range nbias ncasc ib_tail ib_leak ib_schmitt ib_oneshot watnel_tap")
     return lines
 
 
@@ -109,7 +110,7 @@ def shaper_bench(env, code):
         *control(env, sweep, "wrdata shaper_high.txt i(vimem) i(vtail)",
                  "alter vrange dc = 0", sweep, "wrdata shaper_low.txt i(vimem) i(vtail)"),
     ]
-    lines = [line.replace(" ib_tail ib_leak", " ib_tail_bias ib_leak") if line.startswith("Xbias")
+    lines = [line.replace(" ib_tail ib_leak", " ib_tail_bias ib_leak") if line.startswith("Xtap")
              else line for line in lines]
     simulate(env, "model_shaper", lines)
     result = {}
@@ -422,6 +423,7 @@ def main():
     except (model_rate.ModelError, measure.MeasurementError, spice.SimulationError, trim.TrimError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    values["cpu_s"] = spice.cpu_seconds()
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -14,11 +14,11 @@ SET_B = "v(xoneshot.set_b)"
 COLUMNS = ("v(vdd)", "v(fire)", "v(reset)", "v(spike)", "v(spike_b)", SET, SET_B)
 FIRE_PULSES = 3
 
-# The window holds the nominal 270 us with the spread of a fixed 1 nA bias over the
-# corners (about 210 to 380 us), and fails a ramp at half or twice its current at
-# typical. Any width in it leaves most of the 2.7 ms full-scale interval to the charge.
-WIDTH_MIN_US = 160
-WIDTH_MAX_US = 450
+# The window holds the nominal 193 us with the spread of a fixed 1 nA bias over the
+# corners (about 135 to 250 us), and fails a ramp at half or twice its current at
+# typical. Any width in it leaves most of the 2.8 ms full-scale interval to the charge.
+WIDTH_MIN_US = 100
+WIDTH_MAX_US = 370
 
 # latch levels before each fire edge and the spike's peak, as shares of the supply
 SET_LOW = 0.1

@@ -70,21 +70,23 @@ def figures_intercept(folder):
 
 
 def figures_startup(folder):
-    targets = read_values(folder / "startup_target.txt")
-    figures = {}
-    for ramp in ("fast", "slow"):
-        trace = measure.read_trace(folder / f"startup_{ramp}.txt")
-        ramp_end = targets[f"ramp_end_{ramp}"]
-        worst = 0.0
-        for output in ("ib_tail", "ib_leak", "ib_schmitt", "ib_oneshot"):
-            column = f"i(vsense_{output})"
-            if column not in trace or column not in targets:
-                raise measure.MeasurementError(f"startup: no trace or target for {output}")
-            settle = measure.settle_ms(trace["time"], abs(trace[column]), abs(targets[column]), ramp_end)
-            figures[f"settle_{ramp}_{output}_ms"] = settle
-            worst = max(worst, settle)
-        figures[f"settle_{ramp}_ms"] = worst
-    figures["settle_ms"] = max(figures["settle_fast_ms"], figures["settle_slow_ms"])
+    figures, worst_runs = {}, []
+    for band in ("high", "low"):
+        targets = read_values(folder / f"startup_target_{band}.txt")
+        for ramp in ("fast", "slow"):
+            trace = measure.read_trace(folder / f"startup_{ramp}_{band}.txt")
+            ramp_end = targets[f"ramp_end_{ramp}"]
+            worst = 0.0
+            for output in ("ib_tail", "ib_leak", "ib_schmitt", "ib_oneshot"):
+                column = f"i(vsense_{output})"
+                if column not in trace or column not in targets:
+                    raise measure.MeasurementError(f"startup: no trace or target for {output} in the {band} range")
+                settle = measure.settle_ms(trace["time"], abs(trace[column]), abs(targets[column]), ramp_end)
+                figures[f"settle_{ramp}_{band}_{output}_ms"] = settle
+                worst = max(worst, settle)
+            figures[f"settle_{ramp}_{band}_ms"] = worst
+            worst_runs.append(worst)
+    figures["settle_ms"] = max(worst_runs)
     return figures
 
 
@@ -95,10 +97,41 @@ def figures_schmitt(folder):
     return {"vh_v": upper, "vl_v": lower, "hysteresis_mv": (upper - lower) * 1e3}
 
 
+# design ratio of each tap output to the master current, by range
+TAP_RATIOS = {
+    "high": {"ib_tail": 1.0, "ib_leak": 0.1, "ib_schmitt": 0.1, "ib_oneshot": 0.05},
+    "low": {"ib_tail": 1.0, "ib_leak": 0.01, "ib_schmitt": 0.1, "ib_oneshot": 0.05},
+}
+TAP_MASTERS = ("nominal", "low", "high")
+TAP_TOLERANCE_PCT = 5.0
+
+
+def figures_tap(folder):
+    figures, worst = {}, 0.0
+    for master in TAP_MASTERS:
+        for band, ratios in TAP_RATIOS.items():
+            values = read_values(folder / f"{master}_{band}.txt")
+            try:
+                reference = abs(values["i(vsense_master)"])
+                currents = {output: abs(values[f"i(vsense_{output})"]) for output in ratios}
+            except KeyError as error:
+                raise measure.MeasurementError(f"tap: {master}_{band}.txt has no {error}") from error
+            if not reference > 0:
+                raise measure.MeasurementError(f"tap: no master current in {master}_{band}.txt")
+            for output, ratio in ratios.items():
+                error_pct = 100 * (currents[output] / (ratio * reference) - 1)
+                figures[f"{output}_{band}_master_{master}_error_pct"] = error_pct
+                worst = max(worst, abs(error_pct))
+    figures["worst_error_pct"] = worst
+    figures["function"] = 1.0 if worst <= TAP_TOLERANCE_PCT else 0.0
+    return figures
+
+
 BENCHES = {
     "intercept": figures_intercept,
     "startup": figures_startup,
     "schmitt": figures_schmitt,
+    "tap": figures_tap,
 }
 
 

@@ -70,6 +70,7 @@ def main():
     except (measure.MeasurementError, spice.SimulationError, trim.TrimError, KeyError) as error:
         print(f"power: {error}", file=sys.stderr)
         return 1
+    values["cpu_s"] = spice.cpu_seconds()
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0

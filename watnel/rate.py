@@ -76,6 +76,7 @@ def main(argv=None):
     except (measure.MeasurementError, spice.SimulationError, trim.TrimError) as error:
         print(f"rate: {error}", file=sys.stderr)
         return 1
+    values["cpu_s"] = spice.cpu_seconds()
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -40,6 +40,7 @@ def main():
         return 1
     for name, value in values.items():
         print(f"{name} = {value}")
+    print(f"cpu_s = {spice.cpu_seconds():.6g}")
     return 0
 
 

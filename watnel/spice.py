@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -64,3 +65,10 @@ def check_conditions(log, name, temp):
         raise SimulationError(f"{name}: the log names no analysis temperature")
     if any(abs(value - temp) > 1e-3 for value in found):
         raise SimulationError(f"{name}: ran at {sorted(found)} C, not {temp:g} C")
+
+
+def cpu_seconds():
+    """User and system time of this process and of every simulation that it ran."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

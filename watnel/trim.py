@@ -2,7 +2,8 @@
 
 import math
 
-TARGET_HZ = 375.0
+# centre of the 300 to 408 Hz window of the extracted channel at typical
+TARGET_HZ = 354.0
 FIRST_CODE = 0
 LAST_CODE = 31
 MAX_RUNS = 8

@@ -6,6 +6,7 @@ from watnel import channel, measure, spice, trim
 
 INPUTS_MV = (-50, 60, 120, 180, 240, 300)
 FIGURES_FILE = "tuning.txt"
+SILENT_INTERVALS = 2
 
 
 def label(band, input_mv):
@@ -32,6 +33,15 @@ def figures(curves):
     return values
 
 
+def silent_length(rates, lengths):
+    """Run below the intercept: two intervals of the slowest input, or its whole
+    run where it did not fire."""
+    slowest = min(rates)
+    if slowest > 0:
+        return SILENT_INTERVALS / slowest
+    return max(lengths.values())
+
+
 def curve(env, code, high_range, currents):
     """Spikes below the intercept and rates above it, each run sized from its predicted charge time.
 
@@ -53,10 +63,10 @@ def curve(env, code, high_range, currents):
     rates.append(rate_full)
     lengths[INPUTS_MV[-1]] = full.length()
 
-    # run below the intercept as long as the slowest input ran
+    # run below the intercept for two intervals of the slowest input
     input_mv = INPUTS_MV[0]
     trace = channel.transient(env, f"tuning_{label(band, input_mv)}", vint, input_mv / 1000, high_range, code,
-                              max(lengths.values()), channel.MAX_STEP[high_range])
+                              silent_length(rates, lengths), channel.MAX_STEP[high_range])
     silent = trace.edges().size
     lengths[input_mv] = trace.length()
     print(f"tuning: {band} range {input_mv} mV, {silent} spikes in {trace.length() * 1e3:.4g} ms", flush=True)
@@ -95,6 +105,7 @@ def main():
     header = "".join(f"{name} = {value:g}\n" for name, value in conditions.items())
     (env["folder"] / FIGURES_FILE).write_text(header + text)
     print(text, end="")
+    print(f"cpu_s = {spice.cpu_seconds():.6g}")
     return 0
 
 

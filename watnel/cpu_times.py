@@ -1,0 +1,103 @@
+"""CPU time of every bench run of the last sign-off runs."""
+
+import re
+import sys
+from pathlib import Path
+
+from watnel import measure
+
+CORNERS = ("typical", "slow_cold", "fast_hot")
+HEADER = """# Bench CPU time
+
+This file is written by `make cpu-times` (python3 -m watnel.cpu_times) from the run folders of the last
+`signoff run` of each configuration in build/signoff. A command bench prints its own CPU time (user and
+system time of the bench and of every ngspice run that it started, "cpu"), and a deck's time is the time from the
+mark that it leaves as its analyses start to the last line of its log ("elapsed"), which is the CPU time of
+its single-thread ngspice run while no more runs than cores share the machine. A command bench that failed before its figures is given the span of its files'
+time stamps ("wall"). Checks other than the benches (DRC, LVS, extraction) are not counted here.
+"""
+
+
+def corner_of(where):
+    """The corner that a run folder's name begins with."""
+    for corner in CORNERS:
+        if where == corner or where.startswith(corner + "_"):
+            return corner
+    raise measure.MeasurementError(f"run folder {where!r} names no corner")
+
+
+def run_seconds(folder):
+    """CPU seconds of one run folder and how they were taken, or None where it holds no run."""
+    command = folder / "command.log"
+    if command.exists():
+        found = re.findall(r"^cpu_s = (\S+)$", command.read_text(), re.MULTILINE)
+        if found:
+            try:
+                return float(found[-1]), "cpu"
+            except ValueError as error:
+                raise measure.MeasurementError(f"{command}: unparsed cpu_s {found[-1]!r}") from error
+        # a run that failed before its figures: wall time from its first and last files
+        stamps = [path.stat().st_mtime for path in folder.iterdir() if path.is_file()]
+        return max(stamps) - min(stamps), "wall"
+    log = folder / "run.log"
+    if not log.exists():
+        return None
+    started = folder / "run.started"
+    if not started.exists():
+        raise measure.MeasurementError(f"{folder}: the deck left no run.started mark")
+    return max(log.stat().st_mtime - started.stat().st_mtime, 0.0), "elapsed"
+
+
+def collect(config_folder):
+    """{(part, bench, corner): (seconds, runs, kinds)} over one configuration's run folders."""
+    config_folder = Path(config_folder)
+    if not config_folder.is_dir():
+        raise measure.MeasurementError(f"no run folder {config_folder}")
+    folders = {path.parent for name in ("run.log", "command.log") for path in config_folder.rglob(name)}
+    table = {}
+    for folder in sorted(folders):
+        relative = folder.relative_to(config_folder).parts
+        result = run_seconds(folder)
+        if len(relative) < 3 or result is None:
+            continue
+        key = ("/".join(relative[:-2]), relative[-2], corner_of(relative[-1]))
+        seconds, runs, kinds = table.get(key, (0.0, 0, ()))
+        table[key] = (seconds + result[0], runs + 1, tuple(sorted(set(kinds) | {result[1]})))
+    return table
+
+
+def markdown(build, configs):
+    lines = [HEADER]
+    total_all = 0.0
+    for config in configs:
+        table = collect(Path(build) / config)
+        if not table:
+            continue
+        lines += [f"## {config}", "", "| Part | Bench | Corner | Runs | Seconds | Taken as |", "|---|---|---|---|---|---|"]
+        total = 0.0
+        for (part, bench, corner), (seconds, runs, kinds) in sorted(table.items()):
+            lines.append(f"| {part} | {bench} | {corner} | {runs} | {seconds:.0f} | {', '.join(kinds)} |")
+            total += seconds
+        lines += ["", f"All benches of {config}: {total / 60:.1f} minutes.", ""]
+        total_all += total
+    lines.append(f"All benches of every configuration: {total_all / 60:.1f} minutes.")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) < 3:
+        print("usage: python3 -m watnel.cpu_times BUILD_SIGNOFF_FOLDER OUTPUT.md CONFIG ...", file=sys.stderr)
+        return 2
+    try:
+        text = markdown(argv[0], argv[2:])
+    except (measure.MeasurementError, OSError) as error:
+        print(f"cpu times: {error}", file=sys.stderr)
+        return 1
+    Path(argv[1]).write_text(text)
+    print(f"cpu times: {argv[1]} written")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

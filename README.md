@@ -1,22 +1,28 @@
 # Watnel
 
-Watnel is a leaky integrate-and-fire afferent channel for the tactile front end of a prosthetic-hand controller chip, built in SKY130 from sky130_fd_pr devices. It turns the voltage of one mechanoreceptor (VIN) into digital spikes (SPIKE). The channel stays silent while VIN is below the intercept set on VINT (0.3 to 0.8 V) and fires at a rate that rises with VIN − VINT up to full scale, 300 mV above the intercept. RANGE selects the high range (375 Hz at full scale) or the low range (a tenth of the membrane current), and TRIM4..TRIM0 trim every bias current once per die. The intercept-shaping stage is a well-input PMOS pair that steers its tail through the body effect over the whole 300 mV, with a rectifying load that passes current to the membrane only above the intercept. The whole channel runs the high range at full scale on about 193 nW, and a Python model built from block benches predicts its rate within 1.7% of full scale at every corner.
+Watnel is a leaky integrate-and-fire afferent channel for the tactile front end of a prosthetic-hand controller chip, built in SKY130 from sky130_fd_pr devices. It turns the voltage of one mechanoreceptor (VIN) into digital spikes (SPIKE). The channel stays silent while VIN is below the intercept set on VINT (0.3 to 0.8 V) and fires at a rate that rises with VIN − VINT up to full scale, 300 mV above the intercept. RANGE selects the high range (354 Hz at full scale) or the low range (a tenth of the membrane current), and TRIM4..TRIM0 trim every bias current once per die. The intercept-shaping stage is a well-input PMOS pair that steers its tail through the body effect over the whole 300 mV, with a rectifying load that passes current to the membrane only above the intercept. The reference (watnel_bias) drives two NMOS lines, and a tap in each channel's slice turns them into that channel's own bias currents, so the afferent tile that the array is built from can share one reference between four slices. The whole channel runs the high range at full scale on about POWER nW, and a Python model built from block benches predicts its rate within MODEL% of full scale at every corner.
 
 ```
-                     RANGE   TRIM4..TRIM0
-                       |       |
-                  +----v-------v----+
-                  |   watnel_bias   |
-                  +--+---------+--+-+
-             ib_tail |         |  | ib_schmitt, ib_oneshot
-                     |  ib_leak|  +------------------+-----------------+
-                     |         +-------+             |                 |
-                     v                 v             v                 v
- VIN --100 kohm--> +--------+  imem  +----------+ vmem +---------+ fire +---------+
-                   | shaper |------->| membrane |----->| schmitt |----->| oneshot |--> SPIKE
- VINT -----------> +--------+        +----------+      +---------+      +----+----+
-     RANGE ------------^                  ^                                  |
-                                          +-------------- reset -------------+
+                              TRIM4..TRIM0
+                                   |
+                           +-------v-------+
+                           |  watnel_bias  |   beta multiplier, start-up, trim, NMOS master
+                           +---+-------+---+
+                         nbias |       | ncasc
+ . . . . . . . . . . . . . . . | . . . | . . . . . . . . . . . . . . . . . . . . . . watnel_slice
+ .                         +---v-------v---+                                                 .
+ .  RANGE ---------------->|   watnel_tap  |   turn to its own PMOS diode, output mirrors    .
+ .                         +-+----+----+-+-+                                                 .
+ .                   ib_tail |    |    | | ib_schmitt, ib_oneshot                            .
+ .                           |    |    | +--------------------+------------------+           .
+ .                           |    |    ib_leak                |                  |           .
+ .                           v    +------v                    v                  v           .
+ .  VIN --100 kohm--> +--------+  imem  +----------+ vmem +---------+ fire +---------+       .
+ .                    | shaper |------->| membrane |----->| schmitt |----->| oneshot |-----------> SPIKE
+ .  VINT -----------> +--------+        +----------+      +---------+      +----+----+       .
+ .  RANGE ---------------^                   ^                                  |            .
+ .                                           +-------------- reset -------------+            .
+ . . . . . . . . . . . . . . . . . . . . . . . . . . . . . . . . . . . . . . . . . . . . . . .
 ```
 
 ## Results
@@ -87,15 +93,18 @@ VIN and VINT are not gate loads only. Each drives n-wells, whose junctions to th
 
 ## Blocks
 
-Each block is one hand-written SPICE subcircuit in `cells/`, and `cells/watnel.spice` instantiates the five. Biases travel between blocks as currents, and each client mirrors its current from its own diode-connected device.
+Each block is one hand-written SPICE subcircuit in `cells/`. `cells/watnel_slice.spice` holds one channel's tap and its four signal blocks, and `cells/watnel.spice` holds the reference and one slice. The reference sends its master current to the taps as two NMOS gate lines (nbias and ncasc), which load it with gate capacitance only. Each tap turns them into its own PMOS diode, and biases travel from the tap to the blocks as currents, each mirrored by its client from its own diode-connected device.
 
-| Cell | Contents |
-|---|---|
-| watnel_bias | Weak-inversion beta multiplier (1:4 nfet_01v8 pair in a common-centroid array, 2.8 Mohm of res_high_po) with a capacitive start-up kick, a 5-bit trim of 0.61 to 1.54 times nominal built from unit legs, cascoded output mirrors and the RANGE switch on ib_leak. 20 nA per core branch, ib_tail 20 nA in both ranges. |
-| watnel_shaper | pfet_01v8_lvt well-input pair (four W=8 L=16 halves, each in its own n-well on VIN or VINT) on a 10 nA tail, gates on a follower from VINT, a rectifying nfet_01v8_lvt load, a bank of forty units that takes the excess current, and cascoded outputs of ten units (high range, 1.9 nA at full scale) and one unit (low range) selected by RANGE. |
-| watnel_membrane | Four 0.98 pF cap_mim_m3_1 units, a PMOS mirror of the shaper's output, a 1:10 long-channel leak mirrored from ib_leak and a long reset switch. |
-| watnel_schmitt | Current-starved threshold two V_GS above VSS (about 0.96 V at typical), with a switched sink for hysteresis, a starved gain stage held low by a 32 fF capacitor while the bias starts, and two half-starved inverters. |
-| watnel_oneshot | Cross-coupled NOR latch set by fire, a 1 nA ramp on a MIM capacitor against a VSS-referenced comparator that clears it, high-threshold buffers that start the reset only once the latch has flipped and empty the ramp only once set_b is well up, the reset driver and an unstarved output buffer. |
+| Cell | Level | Contents |
+|---|---|---|
+| watnel_bias | leaf | Weak-inversion beta multiplier (1:4 nfet_01v8 pair in a common-centroid array, 2.8 Mohm of res_high_po) with a capacitive start-up kick, a 5-bit trim of 0.61 to 1.54 times nominal built from unit legs, and the NMOS master (ten diode units under ten cascode units, 20 nA at code 13) that drives nbias and ncasc. |
+| watnel_tap | leaf | ib_tail as ten cascoded NMOS units from the lines (20 nA), a one-unit turn (2 nA) into a cascoded ten-unit PMOS diode, and PMOS outputs for ib_leak (one unit, nine more switched by RANGE), ib_schmitt (ten units) and ib_oneshot (five units). |
+| watnel_shaper | leaf | pfet_01v8_lvt well-input pair (four W=8 L=16 halves, each in its own n-well on VIN or VINT) on a 10 nA tail, gates on a follower from VINT, a rectifying nfet_01v8_lvt load, a bank of forty units that takes the excess current, and cascoded outputs of ten units (high range, 1.9 nA at full scale) and one unit (low range) selected by RANGE. |
+| watnel_membrane | leaf | Four 1.07 pF cap_mim_m3_1 units, a PMOS mirror of the shaper's output, a 1:10 long-channel leak mirrored from ib_leak and a long reset switch. |
+| watnel_schmitt | leaf | Current-starved threshold two V_GS above VSS (about 0.96 V at typical), with a switched sink for hysteresis, a starved gain stage held low by a 32 fF capacitor while the bias starts, and two half-starved inverters. |
+| watnel_oneshot | leaf | Cross-coupled NOR latch set by fire, a 1 nA ramp on a 410 fF MIM capacitor against a VSS-referenced comparator that clears it, high-threshold buffers that start the reset only once the latch has flipped and empty the ramp only once set_b is well up, the reset driver and an unstarved output buffer. |
+| watnel_slice | level | watnel_tap, watnel_shaper, watnel_membrane, watnel_schmitt and watnel_oneshot, with pins vdd vss vin vint range nbias ncasc spike. |
+| watnel | level | watnel_bias and one watnel_slice, with the pins of the table above. |
 
 RANGE scales the shaper's output mirror and ib_leak by ten, and leaves ib_tail and the pair's 10 nA tail the same in both ranges, so the steering has the same shape in both. At full scale the VINT side carries 85 to 86% of the tail at typical over VINT = 0.3 to 0.8 V (an operating point of the schematic). The pair's gates follow VINT one V_GS below it, so the steering and the full-scale current change little over the intercept range.
 
@@ -120,7 +129,7 @@ In the bias block the 1:4 NMOS pair is a common-centroid array, the trim and mir
 
 ## Benches and tests
 
-Every whole-channel bench that measures a rate first searches the trim code as production test would: at 27 C, 1.8 V and VINT = 0.55 V with the corner's process, resistor and capacitor models, a binary search on the high-range full-scale rate (target 375 Hz), finished by simulating both neighbouring codes and keeping the nearer, at most eight simulations. It prints the code, then measures at the corner's own supply and temperature and the row's VINT. Runs at low inputs are sized from the predicted charge time (the first charge plus two intervals), and a run that still holds fewer than three spikes is repeated once, longer. The channel fixture (`benches/channel_fixture.spice`) ramps the supply at the start of every run, drives VIN from a source behind 100 kohm, RANGE and TRIM through 1 kohm with 10 ns edges, and loads SPIKE with an inverter sized as sky130_fd_sc_hd__inv_1 plus 5 fF. A rate is 0 when no spike occurs. The transients use gear integration with reltol 1e-4 and maximum steps of 10 us (high range) and 50 us (low range, 20 us in the full-scale runs of the rate rows), and a run that shows a pulse under 50 us, a spike split by the solver, is repeated at half the step, at most twice.
+Every whole-channel bench that measures a rate first searches the trim code as production test would: at 27 C, 1.8 V and VINT = 0.55 V with the corner's process, resistor and capacitor models, a binary search on the high-range full-scale rate (target 354 Hz, the centre of the extracted channel's window of 300 to 408 Hz), finished by simulating both neighbouring codes and keeping the nearer, at most eight simulations. It prints the code, then measures at the corner's own supply and temperature and the row's VINT. Runs at low inputs are sized from the predicted charge time (the first charge plus one interval, with a margin of a quarter), and a run that still holds fewer than two spikes is repeated once, longer. Over every tuning and model run of one sign-off run the first whole interval agreed with the later ones within 0.4%. The channel fixture (`benches/channel_fixture.spice`) ramps the supply at the start of every run, drives VIN from a source behind 100 kohm, RANGE and TRIM through 1 kohm with 10 ns edges, and loads SPIKE with an inverter sized as sky130_fd_sc_hd__inv_1 plus 5 fF. A rate is 0 when no spike occurs. The transients use gear integration with reltol 1e-4 and maximum steps of 10 us (high range) and 50 us (low range, 20 us in the full-scale runs of the rate rows), and a run that shows a pulse under 50 us, a spike split by the solver, is repeated at half the step, at most twice.
 
 | Bench | Kind | What it runs |
 |---|---|---|
@@ -130,14 +139,15 @@ Every whole-channel bench that measures a rate first searches the trim code as p
 | power | command | trim search, then ten periods at full scale, high range, with the mid-ramp supply current of every period |
 | jitter | command | trim search, then the input for 40 Hz (low range, or high range where the low range's full scale is under 40 Hz) and .noise of the membrane current |
 | model | command | trim search, the block benches at that code that give the model's parameters, then the model against the channel at 60 to 300 mV in both ranges (doc/model.md) |
-| intercept | deck | DC sweep of VIN −100 to +150 mV on the bias block, shaper and membrane with the reset held off, untrimmed |
-| startup | deck | bias block with its client diodes, supply ramps of 10 us and 1 ms |
+| intercept | deck | DC sweep of VIN −100 to +150 mV on the bias block, tap, shaper and membrane with the reset held off, untrimmed |
+| startup | deck | bias block and one tap with the tap's client diodes, supply ramps of 10 us and 1 ms in both ranges, all four tap outputs judged |
+| tap | deck | the tap alone on a copy of the master, each output into a copy of its client's diode, at the master currents of codes 0, 13 and 31 in both ranges (`signoff/watnel_tap.toml`) |
 | schmitt, headroom, range_mirror, pin_loads | deck | the sweeps of doc/sweeps.md |
 | model_records | command | the model's records outside CI (doc/model.md) |
 | membrane, schmitt, oneshot | deck | each block's function alone at every corner, in its own configuration |
 | rate --top-level | command | the rate bench on the extracted channel, in `signoff/watnel_channel.toml` |
 
-The measurement code in `watnel/` and the model in `model/` have their own tests in `tests/`, run by pytest. Three planted faults are patches in `tests/faults/` that signoff applies to a copy: the start-up sense gate tied to the wrong node (schematic and drawing script, caught by reference_settling), the reference resistor drawn with half its legs (caught by rate_fs_high_extracted) and the membrane's leak bias taken from the one-shot's line in the channel netlist (caught by model_agreement). The results of each are in doc/failures.md.
+The measurement code in `watnel/` and the model in `model/` have their own tests in `tests/`, run by pytest. Three planted faults are patches in `tests/faults/` that signoff applies to a copy: the start-up sense gate tied to the wrong node (schematic and drawing script, caught by reference_settling), the reference resistor drawn with half its legs (caught by rate_fs_high_extracted) and the membrane's leak bias taken from the one-shot's line in the slice netlist (caught by model_agreement). The results of each are in doc/failures.md.
 
 ## Sweeps outside CI
 
@@ -152,7 +162,8 @@ The measurement code in `watnel/` and the model in `model/` have their own tests
 | `make channel-corners` | the assembled, extracted channel's rate bench at slow_cold and fast_hot | doc/sweeps.md |
 | `make model-records` | the model's tuning curve in 5 mV steps and its full-scale rate over temperature and supply at each corner | doc/model_records.md, doc/model_tuning.png, doc/model_temperature.png |
 | `make datasheet` | the results tables of the datasheet and this README, and the tuning curves at three corners, from the last signoff runs | doc/datasheet.md, doc/tuning_corners.png |
-| `make layout-png` | pictures of the drawn blocks and the channel | doc/*.png |
+| `make layout-png` | pictures of the drawn blocks and the channel, and of the shaper's input pair | build/*.png, doc/shaper_pair.png |
+| `make cpu-times` | the CPU time of every bench run of the last signoff runs, by bench and corner | doc/cpu_times.md |
 
 ## Documents
 
@@ -162,3 +173,4 @@ The measurement code in `watnel/` and the model in `model/` have their own tests
 - `doc/failures.md`: the design failures met so far, with cause and fix.
 - `doc/sweeps.md`: the sweeps that run outside CI.
 - `doc/crossings.md`: the crossing corners and what each block did there.
+- `doc/cpu_times.md`: the CPU time of every bench at every corner in the last sign-off runs.

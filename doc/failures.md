@@ -80,6 +80,14 @@ Each entry is a failure met while the channel was built, with its cause and the 
 
 **Fire chattered on the drawn Schmitt trigger.** In the first drawing of the Schmitt trigger, fire, firebar and inv2p ran in the wiring channel beside the gain stage's sense node, with 0.95, 1.05 and 1.8 fF of coupling. At tt, 70 C and 1.98 V the falling edge chattered (falls at 7.8521 and 7.8548 ms with a rise between), which the schematic does not do. The two inverters now have a row of their own, and fire leaves the assembled channel on the side away from sense, where the coupling is below 1 aF.
 
+**Tap-ring contacts too close on the one-shot.** The first VSS ring around the one-shot failed licon.2, ct.2 and mcon.2 (22, 10 and 20 errors), because each contact's centre was rounded to the grid on its own, which put neighbours 0.165 um apart on off-grid midpoints. The ring's contacts now start from one rounded centre and step by an exact pitch.
+
+**A gate stub too close to a via pad in the Schmitt trigger.** Moving XMG's gate connection away from the gain node kept 0.14 um from the body tap's 0.23 um wire but not from its 0.26 um via pad (m1.2, one KLayout and eight Magic errors). The clearance is now taken from the pad.
+
+**A new neighbour for the Schmitt trigger's sense node.** The first reordering of the gain row put gsupply on the channel track next to sense, which raised their coupling from 0.51 to 3.69 fF in the extracted block. Sense now takes the top track of each channel over a VSS shield track, and the coupling is 0.47 fF.
+
+**Via2 cuts overlapping on the channel's tap-row straps.** The first drawing of the channel with tap rows failed m2.2, via2.1a_b and via2.2, because the strap positions were chosen for each tap row alone, so the rows on both sides of one channel put via2 cuts 0.17 um apart on the same VSS track. Each channel now has one set of strap positions, and each strap joins every tap row and VSS track that it meets.
+
 ## Benches
 
 **Latch metastable in the operating point.** The whole-channel operating point settled on the one-shot latch's metastable point at slow_cold, and the channel then spiked 1 us into the run with the input below the intercept. The channel fixture now sets a `.nodeset` on the latch for its cleared state, the state in which the channel powers up.
@@ -103,6 +111,8 @@ Each entry is a failure met while the channel was built, with its cause and the 
 **Trim code at the top of its range at slow_cold.** With every block extracted the membrane node carried 4.59 pF at typical against 4.32 pF on the schematic (the wiring, the Schmitt trigger's input and the MIM units' own perimeter), and the Schmitt trigger's trip delay grew from 12 to about 40 us. The searched codes rose to 17, 31 and 6 at typical, slow_cold and fast_hot, so a slower die at slow_cold could not have been trimmed up to 375 Hz. The membrane's MIM units went from 23 x 23 to 22 x 22 um, and the codes are 14, 27 and 3.
 
 **Range ratio under its centred floor at fast_hot.** With every block extracted the range ratio read 8.79 at fast_hot, 1.98 V and VINT = 0.3 V, against the project row's 8.8. The longer trip delay lengthens the refractory time that both ranges share, which pulls the ratio down, and the smaller membrane then moved fast_hot to code 3, where the one-shot's current and with it the spike width follow the lower code (8.75). The one-shot's ramp capacitor went from 18 x 18.3 to 16 x 16 um (660 to 525 fF), and with the low range at a 20 us step the ratio reads 8.82 there.
+
+**`make tuning` stopped on a fresh machine.** In a clean clone with an empty HOME the main job stopped with "layout of watnel_bias: there is no file build/gds/watnel_bias.gds", because the target simulated the configuration's extracted blocks without drawing them first. Every make target that simulates now depends on `layout`, which installs the Python packages first.
 
 ## Model
 
