@@ -124,10 +124,14 @@ layout: $(DEPS)
 cpu-times: $(DEPS)
 	$(PYTHON) -m watnel.cpu_times build/signoff doc/cpu_times.md $(notdir $(basename $(CONFIGS)))
 
-# picture of each drawn block for the documents
+# picture of each drawn block, and the documents' pictures of the channel, the
+# reference, the tap and the shaper's input pair
 layout-png: layout
 	@for gds in build/gds/*.gds; do \
 	  $(PYTHON) layout/picture.py $$gds build/$$(basename $$gds .gds).png || exit 1; \
+	done
+	@for cell in watnel watnel_bias watnel_tap; do \
+	  $(PYTHON) layout/picture.py build/gds/$$cell.gds doc/$$cell.png || exit 1; \
 	done
 	$(PYTHON) layout/picture.py build/gds/watnel_shaper.gds doc/shaper_pair.png -1 21.5 123 36.8
 

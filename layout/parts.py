@@ -475,12 +475,17 @@ class Floor:
         return canvas
 
 
-def draw_row(canvas, groups, x, base, row):
+def draw_row(canvas, groups, x, base, row, drawers=None):
     """Groups left to right from x: lists of units, ("apart", units) for
-    units in wells of their own, or ("mim", w, l, top_net, bottom_net)."""
+    units in wells of their own, ("mim", w, l, top_net, bottom_net), or a
+    group whose first item names one of the block's own drawers, each called
+    as drawer(canvas, group, x, base, row) and returning (right, top)."""
+    drawers = drawers or {}
     top = base
     for group in groups:
-        if group[0] == "mim":
+        if isinstance(group[0], str) and group[0] in drawers:
+            right, edge = drawers[group[0]](canvas, group, x, base, row)
+        elif group[0] == "mim":
             right, edge = draw_mim(canvas, x, base, *group[1:], row)
         elif group[0] == "apart":
             right, edge = draw_apart(canvas, group[1], x, base, row)
@@ -626,6 +631,32 @@ def tap_ring(canvas, left, bottom, right, top, width=PTAP_WIDTH):
     return low
 
 
+def shield_tracks(name, spans, shielded, shield, margin, under=()):
+    """Tracks of one channel with its shielded net on the top track and the
+    shield net right under it, widened to run margin um past both of its
+    ends. The nets of under that the channel holds take the tracks under the
+    shield, in the order listed, and every other net is packed below them."""
+    victims = [net for net in shielded if net in spans]
+    if not victims:
+        return pack(spans)
+    if len(victims) > 1 or shield not in spans:
+        raise SystemExit(f"{name}: a channel holds {victims} to shield and "
+                         f"{'a' if shield in spans else 'no'} {shield} track")
+    victim = victims[0]
+    stack = [net for net in under if net in spans]
+    rest = {net: span for net, span in spans.items() if net not in [victim, shield] + stack}
+    tracks = pack(rest) if rest else {}
+    top = max(tracks.values()) + 1 if tracks else 0
+    for net in reversed(stack):
+        tracks[net] = top
+        top += 1
+    low, high = spans[victim]
+    spans[shield] = (min(spans[shield][0], low - margin), max(spans[shield][1], high + margin))
+    tracks[shield] = top
+    tracks[victim] = top + 1
+    return tracks
+
+
 class ShieldedFloor(Floor):
     """A Floor that shields some nets in every channel they enter (review L5):
     each such net takes the channel's top track, and the shield net (which
@@ -640,22 +671,7 @@ class ShieldedFloor(Floor):
         self.margin = margin
 
     def assign_tracks(self, spans):
-        victims = [net for net in self.shielded if net in spans]
-        if not victims:
-            return pack(spans)
-        if len(victims) > 1 or self.shield not in spans:
-            raise SystemExit(f"{self.name}: a channel holds {victims} to shield and "
-                             f"{'a' if self.shield in spans else 'no'} {self.shield} track")
-        victim = victims[0]
-        rest = {net: span for net, span in spans.items() if net not in (victim, self.shield)}
-        tracks = pack(rest) if rest else {}
-        top = max(tracks.values()) + 1 if tracks else 0
-        low, high = spans[victim]
-        spans[self.shield] = (min(spans[self.shield][0], low - self.margin),
-                              max(spans[self.shield][1], high + self.margin))
-        tracks[self.shield] = top
-        tracks[victim] = top + 1
-        return tracks
+        return shield_tracks(self.name, spans, self.shielded, self.shield, self.margin)
 
 
 # Trunks clear of every device (review of the first drawing, L3)
@@ -806,23 +822,4 @@ class ShieldedLaneFloor(LaneFloor):
         self.under = list(under)
 
     def assign_tracks(self, spans):
-        victims = [net for net in self.shielded if net in spans]
-        if not victims:
-            return pack(spans)
-        if len(victims) > 1 or self.shield not in spans:
-            raise SystemExit(f"{self.name}: a channel holds {victims} to shield and "
-                             f"{'a' if self.shield in spans else 'no'} {self.shield} track")
-        victim = victims[0]
-        stack = [net for net in self.under if net in spans]
-        rest = {net: span for net, span in spans.items() if net not in [victim, self.shield] + stack}
-        tracks = pack(rest) if rest else {}
-        top = max(tracks.values()) + 1 if tracks else 0
-        for net in reversed(stack):
-            tracks[net] = top
-            top += 1
-        low, high = spans[victim]
-        spans[self.shield] = (min(spans[self.shield][0], low - self.margin),
-                              max(spans[self.shield][1], high + self.margin))
-        tracks[self.shield] = top
-        tracks[victim] = top + 1
-        return tracks
+        return shield_tracks(self.name, spans, self.shielded, self.shield, self.margin, self.under)

@@ -111,20 +111,8 @@ def draw_short_gates(canvas, units, x, base, row):
     return right, edge
 
 
-def draw_row(canvas, groups, x, base, row):
-    """Groups left to right from x, as parts.draw_row draws them, with the
-    timing capacitor and the short-gate group drawn here; returns the top."""
-    top = base
-    for group in groups:
-        if group[0] == "mim":
-            right, edge = parts.draw_mim(canvas, x, base, *group[1:], row)
-        elif group[0] == "short":
-            right, edge = draw_short_gates(canvas, group[1], x, base, row)
-        else:
-            right, edge = parts.draw_group(canvas, group, x, base, row)
-        top = max(top, edge)
-        x = right + parts.GROUP_GAP
-    return top
+# groups that this block draws itself
+DRAWERS = {"short": lambda canvas, group, x, base, row: draw_short_gates(canvas, group[1], x, base, row)}
 
 
 def add_rows(floor, rows, table):
@@ -138,7 +126,7 @@ def add_rows(floor, rows, table):
                 resolved.append(("short", parts.resolve(group[1], table)))
             else:
                 resolved.append(parts.resolve(group, table))
-        floor.add(lambda canvas, base, row, resolved=resolved: draw_row(canvas, resolved, 0.8, base, row))
+        floor.add(lambda canvas, base, row, resolved=resolved: parts.draw_row(canvas, resolved, 0.8, base, row, DRAWERS))
 
 
 def draw_ring(canvas):

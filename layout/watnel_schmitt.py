@@ -121,18 +121,8 @@ def draw_gain_stage(canvas, units, x, base, row):
     return right, edge
 
 
-def draw_row(canvas, groups, x, base, row):
-    """Groups left to right from x, as parts.draw_row draws them, with the
-    gain stage drawn here; returns the top."""
-    top = base
-    for group in groups:
-        if group[0] == "gain":
-            right, edge = draw_gain_stage(canvas, group[1], x, base, row)
-        else:
-            right, edge = parts.draw_group(canvas, group, x, base, row)
-        top = max(top, edge)
-        x = right + parts.GROUP_GAP
-    return top
+# groups that this block draws itself
+DRAWERS = {"gain": lambda canvas, group, x, base, row: draw_gain_stage(canvas, group[1], x, base, row)}
 
 
 def add_rows(floor, table):
@@ -140,7 +130,7 @@ def add_rows(floor, table):
     for groups in ROWS:
         resolved = [("gain", parts.resolve(group[1], table, FINGERS)) if group[0] == "gain"
                     else parts.resolve(group, table, FINGERS) for group in groups]
-        floor.add(lambda canvas, base, row, resolved=resolved: draw_row(canvas, resolved, 0.8, base, row))
+        floor.add(lambda canvas, base, row, resolved=resolved: parts.draw_row(canvas, resolved, 0.8, base, row, DRAWERS))
 
 
 def main(out_folder):

@@ -108,22 +108,31 @@ Each block is one hand-written SPICE subcircuit in `cells/`. `cells/watnel_slice
 
 RANGE scales the shaper's output mirror and ib_leak by ten, and leaves ib_tail and the pair's 10 nA tail the same in both ranges, so the steering has the same shape in both. At full scale the VINT side carries 85 to 86% of the tail at typical over VINT = 0.3 to 0.8 V (an operating point of the schematic). The pair's gates follow VINT one V_GS below it, so the steering and the full-scale current change little over the intercept range.
 
+## Afferent tile
+
+The array is built from tiles of four channels on one reference: watnel_bias and four watnel_slice, with one trim code for all four. The split of the reference from the taps prepares it. Only the NMOS lines are shared, and each tap turns them into its own PMOS diode, so four taps load the reference with gate capacitance alone. The tile's configurations, `signoff/watnel_tile.toml` (kind models, its function and start-up rows) and `signoff/watnel_tile_layout.toml` (the drawn tile's extracted rate), include their locked rows, and every row and part of the tile that is not built yet stands in `signoff/pending`: the tile's netlist and benches, the spread between channels, crosstalk, power per channel, the range ratio's spread, the tile's planted fault and its drawing. Until then both end SIGNOFF OPEN.
+
 ## Layout
 
-Every block is drawn by a short klayout.db script in `layout/`, and `layout/watnel.py` places the five drawn blocks and wires them into the channel's top cell, watnel, with every port labelled on metal. `make layout` writes them to `build/gds/`. Each block passes signoff's DRC and LVS in its own configuration, and the channel passes them as one cell in `signoff/watnel_channel.toml`, which measures rate_fs_high_extracted on the extracted top level.
+Every block is drawn by a short klayout.db script in `layout/`, and `layout/watnel.py` places the six drawn blocks in rows (reference, tap, shaper, membrane beside the one-shot, Schmitt trigger) and wires them into the channel's top cell, watnel, with every port labelled on metal. `make layout` writes them to `build/gds/`. Each block passes signoff's DRC and LVS in its own configuration, and the channel passes them as one cell in `signoff/watnel_channel.toml`, which measures rate_fs_high_extracted on the extracted top level.
 
 | Cell | Size | Area | Configuration |
 |---|---|---|---|
-| watnel_bias | 206.0 x 86.5 um | 17,821 um2 | `signoff/watnel_bias.toml` |
-| watnel_shaper | 148.4 x 46.2 um | 6,859 um2 | `signoff/watnel_shaper.toml` |
-| watnel_membrane | 142.8 x 36.4 um | 5,199 um2 | `signoff/watnel_membrane.toml` |
-| watnel_schmitt | 126.4 x 26.0 um | 3,289 um2 | `signoff/watnel_schmitt.toml` |
-| watnel_oneshot | 56.6 x 45.8 um | 2,596 um2 | `signoff/watnel_oneshot.toml` |
-| watnel (channel) | 206.0 x 221.4 um | 45,610 um2 | `signoff/watnel_channel.toml` |
+| watnel_bias | 210.0 x 52.4 um | 10,998 um2 | `signoff/watnel_bias.toml` |
+| watnel_tap | 197.2 x 46.1 um | 9,096 um2 | `signoff/watnel_tap.toml` |
+| watnel_shaper | 148.4 x 46.7 um | 6,933 um2 | `signoff/watnel_shaper.toml` |
+| watnel_membrane | 146.3 x 37.4 um | 5,472 um2 | `signoff/watnel_membrane.toml` |
+| watnel_schmitt | 126.4 x 27.5 um | 3,479 um2 | `signoff/watnel_schmitt.toml` |
+| watnel_oneshot | 58.8 x 46.0 um | 2,705 um2 | `signoff/watnel_oneshot.toml` |
+| watnel (channel) | 210.3 x 247.6 um | 52,047 um2 | `signoff/watnel_channel.toml` |
 
-Sizes are printed by `make layout`, and the areas are signoff's area_um2 figures from the runs of the configurations. The channel is larger than the sum of its blocks by the wiring channels between the rows of blocks.
+Sizes are printed by `make layout`, and the areas are signoff's area_um2 figures from the runs of the configurations. The channel is larger than the sum of its blocks by the wiring channels between the rows, and larger than the first drawing (45,610 um2) by the tap's row, the shaper's wider well gaps, the one-shot's guard ring and the tap rows. The compaction of the channel belongs to the tile's drawing.
 
-In the bias block the 1:4 NMOS pair is a common-centroid array, the trim and mirror units are drawn alike, and the reference resistor's legs sit side by side with a dummy leg at each side. In the shaper the four halves of the input pair sit in the order A B B A in separate wells of the same shape, with dummies at both ends, and the rectifying load's fingers share one centroid. The membrane's leak output unit sits among its ten diode units, and the Schmitt trigger's input and diode stacks share one centroid. The nets that benches reach inside a block (ngate and pgate in the bias block, tail, din and dref in the shaper, set and set_b in the one-shot) are labelled in its top cell. In the channel no wire crosses a MIM capacitor, and fire leaves the Schmitt trigger on the side away from its sense node.
+In the bias block the 1:4 NMOS pair is a common-centroid array, the trim row is mirrored about its centre, the reference resistor's legs sit side by side with a dummy leg at each side and its trunks run in a lane beside it, so its joins end at the leg heads, and no wire above met2 crosses a device. In the tap the PMOS diode units are spread among the output units in five rows that rotate their places, and the NMOS tail units and the turn share one row with dummies at its ends. In the shaper the four halves of the input pair sit in the order A B B A in separate wells of the same shape, 3 um apart with a VSS tap strip in each gap and dummies at both ends, and every trunk that passes the pair runs in a gap, so each half lies under its own connections alone.
+
+![Shaper input pair](doc/shaper_pair.png)
+
+The membrane's leak output unit sits among its ten diode units, and its imem and reset trunks have the vss trunk between them. The Schmitt trigger's input and diode stacks share one centroid, its gain and sense nodes never run side by side, and sense takes the top track of each wiring channel over a VSS shield. A VSS tap ring surrounds the one-shot, the only block whose nodes swing rail to rail. In the channel nbias and ncasc run from the reference to the tap between VSS shield tracks, VSS tap rows lie along every edge where rows of analog blocks meet, and no top-level wire passes over a block's devices or a MIM capacitor. The nets that benches reach inside a block (ngate and pgate in the bias block, tail, din and dref in the shaper, set and set_b in the one-shot) are labelled in its top cell.
 
 ![Channel layout](doc/watnel.png)
 
@@ -162,7 +171,7 @@ The measurement code in `watnel/` and the model in `model/` have their own tests
 | `make channel-corners` | the assembled, extracted channel's rate bench at slow_cold and fast_hot | doc/sweeps.md |
 | `make model-records` | the model's tuning curve in 5 mV steps and its full-scale rate over temperature and supply at each corner | doc/model_records.md, doc/model_tuning.png, doc/model_temperature.png |
 | `make datasheet` | the results tables of the datasheet and this README, and the tuning curves at three corners, from the last signoff runs | doc/datasheet.md, doc/tuning_corners.png |
-| `make layout-png` | pictures of the drawn blocks and the channel, and of the shaper's input pair | build/*.png, doc/shaper_pair.png |
+| `make layout-png` | pictures of every drawn block, and the documents' pictures of the channel, the reference, the tap and the shaper's input pair | build/*.png, doc/watnel.png, doc/watnel_bias.png, doc/watnel_tap.png, doc/shaper_pair.png |
 | `make cpu-times` | the CPU time of every bench run of the last signoff runs, by bench and corner | doc/cpu_times.md |
 
 ## Documents

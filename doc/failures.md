@@ -114,6 +114,12 @@ Each entry is a failure met while the channel was built, with its cause and the 
 
 **`make tuning` stopped on a fresh machine.** In a clean clone with an empty HOME the main job stopped with "layout of watnel_bias: there is no file build/gds/watnel_bias.gds", because the target simulated the configuration's extracted blocks without drawing them first. Every make target that simulates now depends on `layout`, which installs the Python packages first.
 
+## Margins
+
+**Trim codes off-centre and the low range short of its margin.** With the trim target moved from 375 to 355 Hz and the one-shot's ramp capacitor cut to 12 x 12 um (a spike of about 143 us at typical, to lift the range ratio), the first full sign-off run searched codes 10, 21 and 1 at typical, slow_cold and fast_hot, so fast_hot sat one code above the bottom of the trim and typical outside 13 plus or minus two. The low range read 32.9 Hz at slow_cold, 1.62 V and VINT = 0.8 V, 9.7% above its 30 Hz limit, because the shorter spike had raised the range ratio to 9.04 to 9.27, which lowers the low range at slow_cold as much as it helps the ratio at fast_hot. The ramp capacitor is now 14 x 14 um (about 410 fF, a spike of about 180 us at typical), which balances the ratio at fast_hot (9.00) against the low range at slow_cold (33.2 Hz), and the membrane's MIM units went back to 23 x 23 um, which puts the codes back at 13 or 14, 26 and 3.
+
+**The typical search kept the upper code.** With the target at 355 Hz the search at typical kept code 14 (359.26 Hz, 4.26 Hz away, against 350.64 Hz at code 13, 4.36 Hz away), and rate_fs_high_extracted read 367.2 Hz at VINT = 0.3 V, exactly 10.0% below its 408 Hz limit. The target is now 354 Hz, the middle of the 300 to 408 Hz window, where code 13 is the nearer. A code step is 2.4 to 4.7% of the rate, so the margins of the rate rows move by up to half a step with the code that the search keeps.
+
 ## Model
 
 **Leak bias from the one-shot's line, caught by the model.** The planted fault `tests/faults/leak_wiring.patch` takes the membrane's leak bias from ib_oneshot in the channel netlist. The leak diodes then share the one-shot's 1 nA, so the leak stays the same in both ranges and the one-shot runs on part of its current, while the block benches that build the model never see the wiring. In the last `signoff run signoff/watnel.toml` model_agreement read 58.3, 54.4 and 70.9% at typical, slow_cold and fast_hot against at most 5%, with the low range worst (58.3, 54.4 and 70.9%, against 20.4, 21.1 and 15.6% in the high range), so the fault is caught at every corner. The miswired channel is silent at 60 mV in the low range, where a correct one fires at about 8 Hz.
