@@ -109,16 +109,17 @@ A die that would need more than code 31 stays below 375 Hz at code 31. The simul
 
 ## Layout
 
-The channel is one cell, watnel, drawn by `layout/watnel.py` from the five drawn blocks. Every port is labelled on metal in the top cell. TRIM4..TRIM0 and RANGE are on the lower edge, VDD, VSS, VIN and VINT on the left edge and SPIKE on the right edge.
+The channel is one cell, watnel, drawn by `layout/watnel.py` from the six drawn blocks: the reference at the bottom, then the tap, the shaper, the membrane beside the one-shot, and the Schmitt trigger. Every port is labelled on metal in the top cell. TRIM4..TRIM0 are on the lower edge, VDD, VSS, VIN, VINT and RANGE on the left edge and SPIKE on the right edge. nbias and ncasc run from the reference to the tap between VSS shield tracks.
 
 | Cell | Size | Area |
 |---|---|---|
-| watnel_bias | 206.0 x 86.5 um | 17,821 um2 |
-| watnel_shaper | 148.4 x 46.2 um | 6,859 um2 |
-| watnel_membrane | 142.8 x 36.4 um | 5,199 um2 |
-| watnel_schmitt | 126.4 x 26.0 um | 3,289 um2 |
-| watnel_oneshot | 56.6 x 45.8 um | 2,596 um2 |
-| watnel (channel) | 206.0 x 221.4 um | 45,610 um2 |
+| watnel_bias | 210.0 x 52.4 um | 10,998 um2 |
+| watnel_tap | 197.2 x 46.1 um | 9,096 um2 |
+| watnel_shaper | 148.4 x 46.7 um | 6,933 um2 |
+| watnel_membrane | 146.3 x 37.4 um | 5,472 um2 |
+| watnel_schmitt | 126.4 x 27.5 um | 3,479 um2 |
+| watnel_oneshot | 58.8 x 46.0 um | 2,705 um2 |
+| watnel (channel) | 210.3 x 247.6 um | 52,047 um2 |
 
 ![Channel layout](watnel.png)
 
