@@ -16,13 +16,13 @@ Vrange range 0 {vdd}
 Vhold vmem 0 {vdd/2}
 
 .control
-* mark the start of the analyses for the CPU record
-shell touch run.started
 set wr_singlescale
 set wr_vecnames
 dc Vsweep -0.1 0.15 2m
 let inet = i(vhold)
 wrdata intercept.txt v(vin) v(vint) v(vdd) inet
 
+* record this run's CPU seconds; ngspice reads commas and > itself, hence -o twice and tee
+shell ps -o times -o args -C ngspice | tee ngspice_cpu.txt
 .endc
 .end

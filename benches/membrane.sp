@@ -45,8 +45,6 @@ Cw_vmem vmem 0 20f
 .ic v(vmem)=0.5
 
 .control
-* mark the start of the analyses for the CPU record
-shell touch run.started
 set wr_singlescale
 set wr_vecnames
 save v(vmem) v(reset) v(vdd) i(vsense_imem) i(vsense_ib_leak)
@@ -63,5 +61,7 @@ let stop = run_end
 tran 10u $&stop 0 100u
 wrdata membrane_low.txt v(vmem) v(reset) v(vdd) i(vsense_imem) i(vsense_ib_leak)
 
+* record this run's CPU seconds; ngspice reads commas and > itself, hence -o twice and tee
+shell ps -o times -o args -C ngspice | tee ngspice_cpu.txt
 .endc
 .end

@@ -40,8 +40,6 @@ XMLOADN spike_b spike 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.17 as=0.17 
 Cload spike 0 5f
 
 .control
-* mark the start of the analyses for the CPU record
-shell touch run.started
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(fire) v(reset) v(spike) v(spike_b) v(xoneshot.set) v(xoneshot.set_b)
@@ -51,5 +49,7 @@ save v(vdd) v(fire) v(reset) v(spike) v(spike_b) v(xoneshot.set) v(xoneshot.set_
 tran 100n 7m 0 10u
 wrdata oneshot.txt v(vdd) v(fire) v(reset) v(spike) v(spike_b) v(xoneshot.set) v(xoneshot.set_b)
 
+* record this run's CPU seconds; ngspice reads commas and > itself, hence -o twice and tee
+shell ps -o times -o args -C ngspice | tee ngspice_cpu.txt
 .endc
 .end

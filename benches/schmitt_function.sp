@@ -30,13 +30,13 @@ Cset_b set_b 0 5f
 Cw_fire fire 0 5f
 
 .control
-* mark the start of the analyses for the CPU record
-shell touch run.started
 set wr_singlescale
 set wr_vecnames
 save v(vmem) v(fire) v(vdd)
 tran 1u 10m 0 2u
 wrdata schmitt_function.txt v(vmem) v(fire) v(vdd)
 
+* record this run's CPU seconds; ngspice reads commas and > itself, hence -o twice and tee
+shell ps -o times -o args -C ngspice | tee ngspice_cpu.txt
 .endc
 .end

@@ -44,8 +44,6 @@ Cw_ib_oneshot ib_oneshot 0 20f
 .options method=gear
 
 .control
-* mark the start of the analyses for the CPU record
-shell touch run.started
 set wr_singlescale
 set wr_vecnames
 save i(vsense_ib_tail) i(vsense_ib_leak) i(vsense_ib_schmitt) i(vsense_ib_oneshot)
@@ -77,5 +75,7 @@ reset
 tran 1u 11m 0 20u uic
 wrdata startup_slow_low.txt i(vsense_ib_tail) i(vsense_ib_leak) i(vsense_ib_schmitt) i(vsense_ib_oneshot)
 
+* record this run's CPU seconds; ngspice reads commas and > itself, hence -o twice and tee
+shell ps -o times -o args -C ngspice | tee ngspice_cpu.txt
 .endc
 .end

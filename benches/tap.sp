@@ -69,8 +69,6 @@ Cw_ib_oneshot ib_oneshot 0 20f
 .options abstol=1e-15
 
 .control
-* mark the start of the analyses for the CPU record
-shell touch run.started
 * master current nominal
 alter vrange dc = $&supply
 op
@@ -97,5 +95,7 @@ alter vrange dc = 0
 op
 print i(vsense_master) i(vsense_ib_tail) i(vsense_ib_leak) i(vsense_ib_schmitt) i(vsense_ib_oneshot) > high_low.txt
 
+* record this run's CPU seconds; ngspice reads commas and > itself, hence -o twice and tee
+shell ps -o times -o args -C ngspice | tee ngspice_cpu.txt
 .endc
 .end

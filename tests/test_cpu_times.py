@@ -1,5 +1,3 @@
-import os
-
 import pytest
 
 from watnel import cpu_times, measure
@@ -12,10 +10,9 @@ def command_run(folder, text):
 
 def deck_run(folder, seconds):
     folder.mkdir(parents=True)
-    (folder / "run.started").write_text("")
-    (folder / "run.log").write_text("No. of Data Rows : 126\n")
-    os.utime(folder / "run.started", (1000.0, 1000.0))
-    os.utime(folder / "run.log", (1000.0 + seconds, 1000.0 + seconds))
+    (folder / "run.sp").write_text("* deck\n")
+    (folder / "ngspice_cpu.txt").write_text(
+        f"    TIME COMMAND\n      7 ngspice -b /elsewhere/run.sp\n{seconds:7.0f} ngspice -b {(folder / 'run.sp').resolve()}\n")
 
 
 def test_runs_add_up_by_bench_and_corner(tmp_path):
@@ -27,7 +24,7 @@ def test_runs_add_up_by_bench_and_corner(tmp_path):
     table = cpu_times.collect(tmp_path)
     assert table[("spec", "tuning", "typical")] == (pytest.approx(420.5), 2, ("cpu",))
     assert table[("spec", "tuning", "fast_hot")] == (pytest.approx(90.0), 1, ("cpu",))
-    assert table[("spec", "startup", "slow_cold")] == (pytest.approx(42.0), 1, ("elapsed",))
+    assert table[("spec", "startup", "slow_cold")] == (pytest.approx(42.0), 1, ("ngspice",))
 
 
 def test_fault_runs_keep_their_part(tmp_path):
@@ -54,8 +51,23 @@ def test_missing_folder_fails(tmp_path):
     assert cpu_times.main([str(tmp_path), str(tmp_path / "out.md"), "absent"]) == 1
 
 
-def test_deck_without_its_time_fails(tmp_path):
+def test_deck_without_its_cpu_record_fails(tmp_path):
     (tmp_path / "spec/startup/typical").mkdir(parents=True)
-    (tmp_path / "spec/startup/typical/run.log").write_text("No. of Data Rows : 126\n")
-    with pytest.raises(measure.MeasurementError, match="run.started"):
+    (tmp_path / "spec/startup/typical/run.sp").write_text("* deck\n")
+    with pytest.raises(measure.MeasurementError, match="CPU record"):
         cpu_times.collect(tmp_path)
+
+
+def test_deck_record_of_other_runs_only_fails(tmp_path):
+    deck_run(tmp_path / "spec/startup/typical", 5)
+    record = tmp_path / "spec/startup/typical/ngspice_cpu.txt"
+    record.write_text("    TIME COMMAND\n      7 ngspice -b /elsewhere/run.sp\n")
+    with pytest.raises(measure.MeasurementError, match="no line"):
+        cpu_times.collect(tmp_path)
+
+
+def test_a_nested_signoff_log_is_no_run(tmp_path):
+    (tmp_path / "faults/leak_wiring").mkdir(parents=True)
+    (tmp_path / "faults/leak_wiring/run.log").write_text("SIGNOFF FAIL watnel\n")
+    command_run(tmp_path / "faults/leak_wiring/run/spec/model/typical", "cpu_s = 200\n")
+    assert list(cpu_times.collect(tmp_path)) == [("faults/leak_wiring/run/spec", "model", "typical")]

@@ -66,3 +66,9 @@ def test_margin_of_a_missed_limit_is_negative():
 def test_margin_of_a_zero_limit_or_no_value_is_none():
     assert datasheet.margin({"max": 0}, [0.0]) is None
     assert datasheet.margin({"min": 8}, []) is None
+
+
+def test_margin_of_a_pass_or_fail_figure_is_none():
+    assert datasheet.margin({"min": 1}, [1.0, 1.0, 1.0]) is None
+    assert datasheet.margin({"min": 1}, [1.0, 0.0]) is None
+    assert datasheet.margin({"min": 1}, [1.5]) == pytest.approx(50.0)

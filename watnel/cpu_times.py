@@ -10,12 +10,13 @@ CORNERS = ("typical", "slow_cold", "fast_hot")
 HEADER = """# Bench CPU time
 
 This file is written by `make cpu-times` (python3 -m watnel.cpu_times) from the run folders of the last
-`signoff run` of each configuration in build/signoff. A command bench prints its own CPU time (user and
-system time of the bench and of every ngspice run that it started, "cpu"), and a deck's time is the time from the
-mark that it leaves as its analyses start to the last line of its log ("elapsed"), which is the CPU time of
-its single-thread ngspice run while no more runs than cores share the machine. A command bench that failed before its figures is given the span of its files'
-time stamps ("wall"). Checks other than the benches (DRC, LVS, extraction) are not counted here.
+`signoff run` of each configuration. A command bench prints its own CPU time, the user and system time of
+the bench and of every ngspice run that it started ("cpu"). A deck records the CPU time of its ngspice run
+from ps as its last step, in whole seconds ("ngspice"). A command bench that failed before its figures is
+given the span of its files' time stamps ("wall"). Checks other than the benches (DRC, LVS, extraction)
+are not counted here.
 """
+
 
 
 def corner_of(where):
@@ -39,13 +40,21 @@ def run_seconds(folder):
         # a run that failed before its figures: wall time from its first and last files
         stamps = [path.stat().st_mtime for path in folder.iterdir() if path.is_file()]
         return max(stamps) - min(stamps), "wall"
-    log = folder / "run.log"
-    if not log.exists():
+    deck = folder / "run.sp"
+    if not deck.exists():
         return None
-    started = folder / "run.started"
-    if not started.exists():
-        raise measure.MeasurementError(f"{folder}: the deck left no run.started mark")
-    return max(log.stat().st_mtime - started.stat().st_mtime, 0.0), "elapsed"
+    record = folder / "ngspice_cpu.txt"
+    try:
+        lines = record.read_text().splitlines()
+    except OSError as error:
+        raise measure.MeasurementError(f"{folder}: the deck left no CPU record: {error}") from error
+    own = [line.split(None, 1)[0] for line in lines if str(deck.resolve()) in line]
+    if not own:
+        raise measure.MeasurementError(f"{record}: no line for {deck}")
+    try:
+        return float(own[-1]), "ngspice"
+    except ValueError as error:
+        raise measure.MeasurementError(f"{record}: unparsed CPU time {own[-1]!r}") from error
 
 
 def collect(config_folder):
@@ -53,7 +62,7 @@ def collect(config_folder):
     config_folder = Path(config_folder)
     if not config_folder.is_dir():
         raise measure.MeasurementError(f"no run folder {config_folder}")
-    folders = {path.parent for name in ("run.log", "command.log") for path in config_folder.rglob(name)}
+    folders = {path.parent for name in ("run.sp", "command.log") for path in config_folder.rglob(name)}
     table = {}
     for folder in sorted(folders):
         relative = folder.relative_to(config_folder).parts

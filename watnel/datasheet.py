@@ -71,9 +71,13 @@ def worst(row, values):
 
 def margin(row, values):
     """Smallest distance of any value to its nearest limit, as a share of that
-    limit in percent, or None where a limit is zero or there is no value."""
+    limit in percent, or None where a limit is zero, the figure is a pass or
+    fail of 1 or 0, or there is no value."""
     limits = [row[key] for key in ("min", "max") if key in row]
     if not values or not limits or any(limit == 0 for limit in limits):
+        return None
+    # a pass or fail figure has no margin
+    if limits == [1] and all(value in (0, 1) for value in values):
         return None
     distances = []
     for value in values:

@@ -35,31 +35,32 @@ VIN and VINT drive the n-wells of the shaper's input pair and the gate of a foll
 The table gives every row of the channel's sign-off, with the worst figure at each corner (the range where the row has a lower and an upper limit), from the last `signoff run` of each configuration. Typical is tt, 27 C and 1.8 V, slow_cold is ss, 0 C and 1.62 V with resistors and MIM high, and fast_hot is ff, 70 C and 1.98 V with resistors and MIM low. The rate rows run at both supply ends and both intercept ends at each corner. Every rate figure is taken after the trim search described under Trimming. The Source column says which netlist was simulated: the channel's configuration simulates the five blocks from their extracted layouts under the hand-written top level, the assembled channel's configuration simulates the extracted channel, and each block's own configuration its extracted block. A limit is the specification's, and the last four rows of the channel's configuration are the project's own. A dash marks a corner that the row does not run.
 
 <!-- begin results: written by python3 -m watnel.datasheet from the last signoff runs -->
-| Row | Limit | Unit | typical | slow_cold | fast_hot | Source | Run |
-|---|---|---|---|---|---|---|---|
-| rate_fs_high_extracted | ≥ 300 and ≤ 408 | Hz | 363.7 to 379.7 | – | – | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
-| rate_fs_high | ≥ 240 and ≤ 520 | Hz | 351.5 to 392.9 | 323.6 to 366.1 | 416.8 to 457.6 | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
-| rate_fs_low | ≥ 30 and ≤ 60 | Hz | 39.26 to 44.18 | 36 to 41.07 | 46.92 to 51.87 | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
-| range_ratio | ≥ 8 and ≤ 12 |  | 8.895 to 8.954 | 8.915 to 8.991 | 8.823 to 8.884 | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
-| silent_below_intercept | ≤ 0 |  | 0 | 0 | 0 | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
-| intercept_sigma, sigma of 30 mismatch samples | ≤ 15 | mV | 5.048 | – | – | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
-| reference_settling | ≤ 2 | ms | 0.5025 | 0.9533 | 0.1198 | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
-| power_high_fs | ≤ 450 | nW | 192.9 | – | – | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
-| model_agreement | ≤ 5 | % | 1.111 | 0.7288 | 1.718 | model against the extracted blocks | signoff run signoff/watnel.toml |
-| function_typical | ≥ 1 |  | 1 | – | – | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
-| function_corners | ≥ 1 |  | 1 | 1 | 1 | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
-| energy_per_spike (stretch) | ≤ 1.2 | nJ | 0.5189 | – | – | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
-| isi_jitter (stretch) | ≤ 1 | % | 0.08619 | 0.1702 | 0.08653 | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
-| tuning_step | ≥ 5 | % of full scale | 13.64 | 12.79 | 14.62 | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
-| range_ratio_centred | ≥ 8.8 |  | 8.895 | 8.915 | 8.823 | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
-| spike_pulse | ≥ 50 | us | 220.4 | 243.6 | 171.4 | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
-| fs_current_vint | ≤ 3 | % | 2.394 | 2.596 | 2.156 | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
-| rate_fs_high_extracted | ≥ 300 and ≤ 408 | Hz | 363.5 to 379.1 | – | – | extracted channel | signoff run signoff/watnel_channel.toml |
-| reference_settling | ≤ 2 | ms | 0.5025 | 0.9533 | 0.1198 | extracted block | signoff run signoff/watnel_bias.toml |
-| intercept_sigma, sigma of 30 mismatch samples | ≤ 15 | mV | 4.338 | – | – | extracted block | signoff run signoff/watnel_shaper.toml |
-| function_corners | ≥ 1 |  | 1 | 1 | 1 | extracted block | signoff run signoff/watnel_membrane.toml |
-| function_corners | ≥ 1 |  | 1 | 1 | 1 | extracted block | signoff run signoff/watnel_schmitt.toml |
-| function_corners | ≥ 1 |  | 1 | 1 | 1 | extracted block | signoff run signoff/watnel_oneshot.toml |
+| Row | Limit | Unit | typical | slow_cold | fast_hot | Margin | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| rate_fs_high_extracted | ≥ 300 and ≤ 408 | Hz | 343.2 to 359.2 | – | – | 12.0% | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| rate_fs_high | ≥ 240 and ≤ 520 | Hz | 332.3 to 370.9 | 305.2 to 346.1 | 392.3 to 431.3 | 17.1% | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| rate_fs_low | ≥ 30 and ≤ 60 | Hz | 36.22 to 40.76 | 33.2 to 37.88 | 43.27 to 47.91 | 10.7% | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| range_ratio | ≥ 8 and ≤ 12 |  | 9.1 to 9.175 | 9.138 to 9.193 | 9.003 to 9.067 | 12.5% | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| silent_below_intercept | ≤ 0 |  | 0 | 0 | 0 | – | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| intercept_sigma, sigma of 30 mismatch samples | ≤ 15 | mV | 5.276 | – | – | 64.8% | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| reference_settling | ≤ 2 | ms | 0.5858 | 1.17 | 0.1294 | 41.5% | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| power_high_fs | ≤ 450 | nW | 192.5 | – | – | 57.2% | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| model_agreement | ≤ 5 | % | 0.9283 | 0.5335 | 1.482 | 70.4% | model against the extracted blocks | signoff run signoff/watnel.toml |
+| function_typical | ≥ 1 |  | 1 | – | – | – | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| function_corners | ≥ 1 |  | 1 | 1 | 1 | – | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| energy_per_spike (stretch) | ≤ 1.2 | nJ | 0.5486 | – | – | 54.3% | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| isi_jitter (stretch) | ≤ 1 | % | 0.1716 | 0.1572 | 0.0846 | 82.8% | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| tuning_step | ≥ 5 | % of full scale | 14.04 | 13.11 | 14.79 | 162.1% | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| range_ratio_centred | ≥ 8.8 |  | 9.1 | 9.138 | 9.003 | 2.3% | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| spike_pulse | ≥ 50 | us | 172.7 | 190.3 | 134.2 | 168.4% | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| fs_current_vint | ≤ 3 | % | 2.394 | 2.596 | 2.156 | 13.5% | extracted blocks, hand-written top level | signoff run signoff/watnel.toml |
+| rate_fs_high_extracted | ≥ 300 and ≤ 408 | Hz | 342.5 to 357.5 | – | – | 12.4% | extracted channel | signoff run signoff/watnel_channel.toml |
+| reference_settling | ≤ 2 | ms | 0.5858 | 1.17 | 0.1294 | 41.5% | extracted block | signoff run signoff/watnel_bias.toml |
+| function_corners | ≥ 1 |  | 1 | 1 | 1 | – | extracted block | signoff run signoff/watnel_tap.toml |
+| intercept_sigma, sigma of 30 mismatch samples | ≤ 15 | mV | 4.598 | – | – | 69.3% | extracted block | signoff run signoff/watnel_shaper.toml |
+| function_corners | ≥ 1 |  | 1 | 1 | 1 | – | extracted block | signoff run signoff/watnel_membrane.toml |
+| function_corners | ≥ 1 |  | 1 | 1 | 1 | – | extracted block | signoff run signoff/watnel_schmitt.toml |
+| function_corners | ≥ 1 |  | 1 | 1 | 1 | – | extracted block | signoff run signoff/watnel_oneshot.toml |
 <!-- end results -->
 
 ## Tuning curves
