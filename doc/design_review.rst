@@ -12,7 +12,7 @@ drawing found L1 to L5, and a reading of the tile plan U1 to U5. The split of
 the reference into per-channel taps was then given with the specification and
 the plan to one more reader, who worked cases against it at the worst corners
 (W1 to W4). The table keeps each failing case, its severity, the fix or the reason
-for none, and the test or run that covers it. Figures of R1 to R9, S1 to S3 and E1 to E4 come from the last sign-off runs,
+for none, and the test or run that covers it. Figures of R1 to R9, S1 to S3, E1 to E4 and L1 to L5 come from the last sign-off runs,
 with every block extracted. The others were taken when they were found, from
 schematic simulations or with the core (the bias block and the shaper)
 extracted, as each row says. Runs named
@@ -32,10 +32,11 @@ when none is; the ``make`` targets are described in the README.
      - The first sizing gave 330 Hz at the nominal code, so the trim range was
        spent before any process spread.
      - Risks rate_fs_high and rate_fs_low.
-     - 375 Hz is the target at code 13. C_m is sized from the measured upper
+     - Code 13 is nominal, and the search's target is 354 Hz, the middle of
+       the extracted channel's window. C_m is sized from the measured upper
        threshold (0.96 V at typical) and the extracted node's own capacitance
-       to four 0.98 pF MIM units (4.2 pF on the node in all), and the spike
-       is about 9% of the period.
+       to four 1.07 pF MIM units (4.6 pF on the node in all), and the spike
+       is about 7% of the period.
      - The rate bench prints the searched code, 13 at typical with every
        block extracted, within 13 plus or minus two.
    * - R2
@@ -44,7 +45,7 @@ when none is; the ``make`` targets are described in the README.
      - Blocks rate_fs_low at a required crossing.
      - The bias block has a 5-bit trim of 0.61 to 1.54 times nominal in 3%
        steps, built from repeated units. The search bisects for the first code
-       at or above 375 Hz, then simulates both neighbours and keeps the nearer,
+       at or above 354 Hz, then simulates both neighbours and keeps the nearer,
        in at most eight simulations.
      - The rate bench prints code 26 at slow_cold and 3 at
        fast_hot, inside 1 to 30. ``tests/test_trim.py`` drives the search with
@@ -79,7 +80,7 @@ when none is; the ``make`` targets are described in the README.
      - The model bench runs the trim search, then feeds every block bench
        from the bias block at that code, at the corner's supply and
        temperature, and builds the model from those benches alone.
-     - The model bench in ``signoff``: model_agreement reads 1.11, 0.73 and 1.72% at typical,
+     - The model bench in ``signoff``: model_agreement reads 0.93, 0.53 and 1.48% at typical,
        slow_cold and fast_hot (doc/model.md).
    * - R7
      - Settling judged against the run's own end passes a reference that never
@@ -91,8 +92,8 @@ when none is; the ``make`` targets are described in the README.
      - The startup bench on the extracted bias block, and
        ``tests/test_measure.py`` with a trace stuck at zero. The planted
        start-up fault in ``signoff run signoff/watnel_bias.toml`` is caught at
-       typical (7.11 ms) and slow_cold (10 ms), and not at fast_hot, where
-       leakage starts the loop within 0.42 ms (doc/failures.md).
+       typical (7.14 ms) and slow_cold (10 ms), and not at fast_hot, where
+       leakage starts the loop within 0.44 ms (doc/failures.md).
    * - R8
      - The leak-wiring fault is absorbed by the trim in the high range, and
        opposite bias directions kill the channel and void the run.
@@ -102,7 +103,7 @@ when none is; the ``make`` targets are described in the README.
        both ranges and reports the worse.
      - ``tests/test_measure.py`` and ``tests/test_post.py`` (zero rate, dead
        low range). The planted fault ``tests/faults/leak_wiring.patch`` in
-       ``signoff``: model_agreement reads 58.3, 54.4 and 70.9% at typical, slow_cold and
+       ``signoff``: model_agreement reads 69.4, 53.9 and 70.4% at typical, slow_cold and
        fast_hot, the low range worst.
    * - R9
      - In the low range the rate rises by well under 1% near full scale, close
@@ -121,7 +122,7 @@ when none is; the ``make`` targets are described in the README.
        and extraction, and rate_fs_high_extracted is measured on that
        extracted top level.
      - ``signoff run signoff/watnel_channel.toml``: DRC and LVS pass on the
-       channel as one cell, and rate_fs_high_extracted reads 379.1 and 363.5 Hz at
+       channel as one cell, and rate_fs_high_extracted reads 357.5 and 342.5 Hz at
        VINT = 0.3 and 0.8 V.
    * - S2
      - rising passes an on/off channel, and the first cut's curve was flat over
@@ -182,8 +183,8 @@ when none is; the ``make`` targets are described in the README.
        full-scale one, so a fixed run holds one spike and reads 0.
      - Blocks function_typical and function_corners.
      - Each run at a low input is sized from the charge time predicted by the
-       net membrane current there (the first charge plus two intervals, with
-       a margin of 1.5), and a run with fewer than three spikes is repeated
+       net membrane current there (the first charge plus one interval, with
+       a margin of 1.25), and a run with fewer than two spikes is repeated
        once, longer.
      - The tuning bench at every corner; ``tests/test_benches.py`` for the run
        sizing.
@@ -291,7 +292,9 @@ when none is; the ``make`` targets are described in the README.
        searched codes rose to 17, 31 and 6 at typical, slow_cold and fast_hot,
        and slow_cold sat at the top of the trim.
      - Left no trim headroom at slow_cold.
-     - The membrane's MIM units went from 23 x 23 to 22 x 22 um.
+     - The membrane's MIM units went from 23 x 23 to 22 x 22 um. With the
+       shorter spike of E4 and the trim target at 354 Hz they are 23 x 23 um
+       again (doc/failures.md, Margins).
      - The rate bench in ``signoff`` prints the codes, 13, 26 and 3 at typical,
        slow_cold and fast_hot.
    * - E4
@@ -301,9 +304,11 @@ when none is; the ``make`` targets are described in the README.
        low range's 50 us step cut its spikes short. The smaller membrane of E3
        then moved fast_hot to code 3, where the spike is longer (8.75).
      - Missed range_ratio_centred.
-     - The one-shot's ramp capacitor is 525 fF instead of 660 fF, and the
-       rate rows' low-range runs take a 20 us step.
-     - range_ratio_centred in ``signoff`` (8.82 at fast_hot).
+     - The one-shot's ramp capacitor went from 660 to 525 fF, and then to
+       410 fF (14 x 14 um), which balances the range ratio at fast_hot against
+       the low range at slow_cold (doc/failures.md, Margins). The rate rows'
+       low-range runs take a 20 us step.
+     - range_ratio_centred in ``signoff`` (9.00 at fast_hot).
 
    * - L1
      - In the shaper the input pair's halves saw different metal (nothing

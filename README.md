@@ -1,6 +1,6 @@
 # Watnel
 
-Watnel is a leaky integrate-and-fire afferent channel for the tactile front end of a prosthetic-hand controller chip, built in SKY130 from sky130_fd_pr devices. It turns the voltage of one mechanoreceptor (VIN) into digital spikes (SPIKE). The channel stays silent while VIN is below the intercept set on VINT (0.3 to 0.8 V) and fires at a rate that rises with VIN − VINT up to full scale, 300 mV above the intercept. RANGE selects the high range (354 Hz at full scale) or the low range (a tenth of the membrane current), and TRIM4..TRIM0 trim every bias current once per die. The intercept-shaping stage is a well-input PMOS pair that steers its tail through the body effect over the whole 300 mV, with a rectifying load that passes current to the membrane only above the intercept. The reference (watnel_bias) drives two NMOS lines, and a tap in each channel's slice turns them into that channel's own bias currents, so the afferent tile that the array is built from can share one reference between four slices. The whole channel runs the high range at full scale on about POWER nW, and a Python model built from block benches predicts its rate within MODEL% of full scale at every corner.
+Watnel is a leaky integrate-and-fire afferent channel for the tactile front end of a prosthetic-hand controller chip, built in SKY130 from sky130_fd_pr devices. It turns the voltage of one mechanoreceptor (VIN) into digital spikes (SPIKE). The channel stays silent while VIN is below the intercept set on VINT (0.3 to 0.8 V) and fires at a rate that rises with VIN − VINT up to full scale, 300 mV above the intercept. RANGE selects the high range (354 Hz at full scale) or the low range (a tenth of the membrane current), and TRIM4..TRIM0 trim every bias current once per die. The intercept-shaping stage is a well-input PMOS pair that steers its tail through the body effect over the whole 300 mV, with a rectifying load that passes current to the membrane only above the intercept. The reference (watnel_bias) drives two NMOS lines, and a tap in each channel's slice turns them into that channel's own bias currents, so the afferent tile that the array is built from can share one reference between four slices. The whole channel runs the high range at full scale on about 193 nW, and a Python model built from block benches predicts its rate within 1.5% of full scale at every corner.
 
 ```
                               TRIM4..TRIM0
@@ -58,7 +58,9 @@ The table below gives every row of the sign-off with its worst figure at each co
 | function_corners | ≥ 1 |  | 1 | 1 | 1 | – | extracted block | signoff run signoff/watnel_oneshot.toml |
 <!-- end results -->
 
-The assembled channel, extracted as one cell, reads 379.1 and 363.5 Hz at full scale in the high range at typical (VINT = 0.3 and 0.8 V), inside the specification's 300 to 408 Hz. The model, built from block benches at each corner's searched code, agrees with the transistors within 1.11, 0.73 and 1.72% of full scale at typical, slow_cold and fast_hot (doc/model.md). The trim search chose codes 13, 26 and 3. The planted faults are caught as doc/failures.md records: the leak-wiring fault at every corner, the resistor fault at typical, where its row runs, and the start-up fault at typical and slow_cold but not at fast_hot.
+The Margin column gives the smallest distance of the row's figures to its nearer limit, as a share of that limit, over every corner, supply end and VINT end. Every binding row of the specification keeps at least 10%: the low range at slow_cold, 1.62 V and VINT = 0.8 V is the nearest (33.2 Hz, 10.7%), then rate_fs_high_extracted at VINT = 0.3 V (359.2 Hz, 12.0%) and the range ratio at fast_hot (9.00, 12.5%). The 15% aimed at was not reached for these three. With one trim code at 27 C, the high range at typical and VINT = 0.3 V lies 1.18 times above the high range at slow_cold, 1.62 V and VINT = 0.8 V, whose low range is that rate divided by the range ratio (9.19). A 15% margin on both rows would allow only 1.09 times and a 10% margin allows 1.21 times, so the rate's spread over temperature, supply and VINT, not the trim target, sets these margins. A code step also moves a corner's rate by 2.4 to 4.7%.
+
+The assembled channel, extracted as one cell, reads 357.5 and 342.5 Hz at full scale in the high range at typical (VINT = 0.3 and 0.8 V), inside the specification's 300 to 408 Hz. The model, built from block benches at each corner's searched code, agrees with the transistors within 0.93, 0.53 and 1.48% of full scale at typical, slow_cold and fast_hot (doc/model.md). The trim search chose codes 13, 26 and 3. The planted faults are caught as doc/failures.md records: the leak-wiring fault at every corner, the resistor fault at typical, where its row runs, and the start-up fault at typical and slow_cold but not at fast_hot.
 
 ![Tuning curves at three corners](doc/tuning_corners.png)
 
@@ -66,7 +68,7 @@ The markers are the tuning bench at each corner and the lines the model bench, b
 
 ## Quick start
 
-You need ngspice, Magic, Netgen, KLayout, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 with pip, GNU make and `signoff`, the project's sign-off command. The make targets install the Python packages of `requirements.txt` on first use.
+You need ngspice, Magic, Netgen, KLayout, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 with pip, GNU make, ps (procps) and `signoff`, the project's sign-off command. The make targets install the Python packages of `requirements.txt` on first use.
 
 To run the main job, the tuning curve at the typical corner in both ranges, printed and saved as `doc/tuning.png`:
 
@@ -88,7 +90,7 @@ To run the tests (the project's own unit tests, then the layouts drawn and `sign
 | VINT | analog input | 0.3 to 0.8 V | intercept; drives the n-wells of the pair's VINT half and a follower gate, under 3 pA |
 | RANGE | digital input | VSS or VDD | 1 selects the high range |
 | TRIM4..TRIM0 | digital inputs | VSS or VDD | rate trim, code 13 is nominal |
-| SPIKE | digital output | VSS or VDD | one pulse of 171 to 282 us per spike over the corners, drives a logic gate |
+| SPIKE | digital output | VSS or VDD | one pulse of 134 to 221 us per spike over the corners, drives a logic gate |
 
 VIN and VINT are not gate loads only. Each drives n-wells, whose junctions to the substrate and to the pair's sources leak picoamps in the operating range. With VIN far below VINT the pair's common source sits above the VIN wells and forward-biases them, so VIN sources up to 14.1 nA at VIN = 0 V, which drops 1.4 mV across the 100 kohm sensor resistance, and VINT draws under 3 pA. These come from `make pin-loads`, operating points of the extracted bias block and shaper at code 13 at the three corners with VINT = 0.3 and 0.8 V (worst at fast_hot and 0.8 V). The channel is silent there.
 
@@ -158,6 +160,12 @@ Every whole-channel bench that measures a rate first searches the trim code as p
 | rate --top-level | command | the rate bench on the extracted channel, in `signoff/watnel_channel.toml` |
 
 The measurement code in `watnel/` and the model in `model/` have their own tests in `tests/`, run by pytest. Three planted faults are patches in `tests/faults/` that signoff applies to a copy: the start-up sense gate tied to the wrong node (schematic and drawing script, caught by reference_settling), the reference resistor drawn with half its legs (caught by rate_fs_high_extracted) and the membrane's leak bias taken from the one-shot's line in the slice netlist (caught by model_agreement). The results of each are in doc/failures.md.
+
+## CI time
+
+A clean clone with an empty HOME passed `.ci/run` in 15 min 53 s on 8 cores, with 102.2 CPU-minutes of user and 2.4 of system time (`time bash .ci/run`, every configuration run side by side by `make test`). CI must stay within 30 minutes on 8 cores and 200 CPU-minutes, so that a machine with two cores still finishes within CI's limit. `make cpu-times` writes the CPU time of each bench at each corner from the last sign-off runs into doc/cpu_times.md, and the table there comes from that CI run. The tuning, rate and model benches take most of it (23, 20 and 20 minutes with the leak-wiring fault's model runs). Under the full load of CI the decks' own ngspice times read high: the 60 intercept samples read 3 to 38 s each, where one sample run alone takes 2.1 s.
+
+The run lengths were cut without dropping a row or coarsening a step: a trim search run lasts 10 ms after the input step instead of 12 ms, the full-scale runs 12 ms (high range) and 100 ms (low range) instead of 20 and 150 ms, a run at a low input holds the first charge and one interval with a margin of a quarter instead of two intervals with a half, the tuning bench's run below the intercept lasts two intervals of the slowest input instead of the slowest input's whole run, and the jitter bench finds its 40 Hz input from the net current in two transients instead of a bisection of eight.
 
 ## Sweeps outside CI
 

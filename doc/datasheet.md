@@ -1,8 +1,8 @@
 # Watnel afferent channel
 
-Watnel turns the voltage of one mechanoreceptor into spikes for a prosthetic-hand controller. It is a leaky integrate-and-fire channel in SKY130: a shaper compares the sensor voltage VIN with an intercept VINT and passes a current to a membrane capacitor only above the intercept, a Schmitt trigger fires when the membrane reaches its threshold, and a one-shot emits a spike of about a quarter of a millisecond on SPIKE and empties the membrane. The rate rises with VIN − VINT from the intercept to full scale, 300 mV above it. RANGE selects a high range of about 375 Hz or a low range of about 42 Hz at full scale, and a 5-bit trim sets every bias current of the channel once per die.
+Watnel turns the voltage of one mechanoreceptor into spikes for a prosthetic-hand controller. It is a leaky integrate-and-fire channel in SKY130: a shaper compares the sensor voltage VIN with an intercept VINT and passes a current to a membrane capacitor only above the intercept, a Schmitt trigger fires when the membrane reaches its threshold, and a one-shot emits a spike of about a fifth of a millisecond on SPIKE and empties the membrane. The rate rises with VIN − VINT from the intercept to full scale, 300 mV above it. RANGE selects a high range of about 354 Hz or a low range of about 39 Hz at full scale, and a 5-bit trim sets every bias current of the channel once per die. A reference block drives two NMOS bias lines, and a tap in the channel turns them into the channel's own bias currents, so that four channels of a tile can share one reference.
 
-The channel is one cell, watnel, of 206 x 221 um, with no clock and no logic. It draws about 193 nW at high-range full scale.
+The channel is one cell, watnel, of 210 x 248 um, with no clock and no logic. It draws about 193 nW at high-range full scale.
 
 ## Pins
 
@@ -32,7 +32,7 @@ VIN and VINT drive the n-wells of the shaper's input pair and the gate of a foll
 
 ## Characteristics
 
-The table gives every row of the channel's sign-off, with the worst figure at each corner (the range where the row has a lower and an upper limit), from the last `signoff run` of each configuration. Typical is tt, 27 C and 1.8 V, slow_cold is ss, 0 C and 1.62 V with resistors and MIM high, and fast_hot is ff, 70 C and 1.98 V with resistors and MIM low. The rate rows run at both supply ends and both intercept ends at each corner. Every rate figure is taken after the trim search described under Trimming. The Source column says which netlist was simulated: the channel's configuration simulates the five blocks from their extracted layouts under the hand-written top level, the assembled channel's configuration simulates the extracted channel, and each block's own configuration its extracted block. A limit is the specification's, and the last four rows of the channel's configuration are the project's own. A dash marks a corner that the row does not run.
+The table gives every row of the channel's sign-off, with the worst figure at each corner (the range where the row has a lower and an upper limit), from the last `signoff run` of each configuration. Typical is tt, 27 C and 1.8 V, slow_cold is ss, 0 C and 1.62 V with resistors and MIM high, and fast_hot is ff, 70 C and 1.98 V with resistors and MIM low. The rate rows run at both supply ends and both intercept ends at each corner. Every rate figure is taken after the trim search described under Trimming. The Source column says which netlist was simulated: the channel's configuration simulates the six leaf blocks from their extracted layouts under the hand-written slice and top level, the assembled channel's configuration simulates the extracted channel, and each block's own configuration its extracted block. A limit is the specification's, and the last four rows of the channel's configuration are the project's own. A dash marks a corner that the row does not run. The Margin column gives the smallest distance of the row's figures to its nearer limit, as a share of that limit.
 
 <!-- begin results: written by python3 -m watnel.datasheet from the last signoff runs -->
 | Row | Limit | Unit | typical | slow_cold | fast_hot | Margin | Source | Run |
@@ -86,27 +86,27 @@ The intercept is the VIN at which the membrane's DC level crosses VDD/2, which i
 | Figure | Value | Source |
 |---|---|---|
 | Intercept above VINT, typical, VINT = 0.55 V | 22.9 mV (high range), 20.4 mV (low range) | model bench |
-| Intercept sigma, 30 mismatch samples, typical, untrimmed | 4.81 mV at VINT = 0.3 V, 5.05 mV at 0.8 V | intercept bench, transistors with every block extracted |
-| Intercept sigma of the shaper alone, 30 samples | 4.14 mV at VINT = 0.3 V, 4.34 mV at 0.8 V | shaper intercept bench, extracted shaper |
-| Intercept sigma, estimate from the kit's mismatch coefficients, typical | 7.3 mV (high range), 7.5 mV (low range) | model |
+| Intercept sigma, 30 mismatch samples, typical, untrimmed | 5.03 mV at VINT = 0.3 V, 5.28 mV at 0.8 V | intercept bench, transistors with every block extracted |
+| Intercept sigma of the shaper alone, 30 samples | 4.38 mV at VINT = 0.3 V, 4.60 mV at 0.8 V | shaper intercept bench, extracted shaper |
+| Intercept sigma, estimate from the kit's mismatch coefficients, typical | 6.25 mV (high range), 6.44 mV (low range) | model |
 
-The model's estimate lies about 50% above the Monte Carlo figure, which is the one that the specification judges.
+The model's estimate lies about 20% above the Monte Carlo figure, which is the one that the specification judges.
 
 ## Power
 
-At typical (1.8 V, 27 C), in the high range at full scale and with the reference included, the channel draws 192.9 nW, or 0.519 nJ per spike. The figures come from the power bench of the last `signoff run signoff/watnel.toml`, ten periods after the trim search, with every block extracted. The specification allows 450 nW, and 1.2 nJ per spike is its stretch goal. The bias currents, and with them most of the power, scale with the trim code. Power was not simulated at the other corners or in the low range.
+At typical (1.8 V, 27 C), in the high range at full scale and with the reference included, the channel draws 192.5 nW, or 0.549 nJ per spike. The figures come from the power bench of the last `signoff run signoff/watnel.toml`, ten periods after the trim search, with every block extracted. The specification allows 450 nW, and 1.2 nJ per spike is its stretch goal. The bias currents, and with them most of the power, scale with the trim code. Power was not simulated at the other corners or in the low range.
 
 ## Trimming
 
-One 5-bit code on TRIM4..TRIM0 scales every bias current of the channel, and with it both ranges' full-scale rates, by 0.61 + 0.03 × code times the nominal current (code 13 is nominal, code 0 gives 0.61 and code 31 gives 1.54). The bits weigh 0.48, 0.24, 0.12, 0.06 and 0.03 from TRIM4 down. Trim each die once at test, at 27 C and 1.8 V with VINT = 0.55 V, RANGE high and VIN at full scale: search for the code whose rate is nearest 375 Hz, for example by bisection followed by a comparison of the two neighbouring codes, as the sign-off benches do. Keep that code for every intercept, supply and temperature. The codes that this search gave on the simulated corners are below.
+One 5-bit code on TRIM4..TRIM0 scales every bias current of the channel, and with it both ranges' full-scale rates, by 0.61 + 0.03 × code times the nominal current (code 13 is nominal, code 0 gives 0.61 and code 31 gives 1.54). The bits weigh 0.48, 0.24, 0.12, 0.06 and 0.03 from TRIM4 down. Trim each die once at test, at 27 C and 1.8 V with VINT = 0.55 V, RANGE high and VIN at full scale: search for the code whose rate is nearest 354 Hz, the middle of the specification's 300 to 408 Hz for the extracted channel, for example by bisection followed by a comparison of the two neighbouring codes, as the sign-off benches do. Keep that code for every intercept, supply and temperature. The codes that this search gave on the simulated corners are below.
 
 | Corner | Code | Rate at the code, 27 C, 1.8 V (Hz) |
 |---|---|---|
-| typical | 13 | 371.8 |
-| slow_cold | 26 | 374.8 |
-| fast_hot | 3 | 376.8 |
+| typical | 13 | 350.6 |
+| slow_cold | 26 | 353.3 |
+| fast_hot | 3 | 355.4 |
 
-A die that would need more than code 31 stays below 375 Hz at code 31. The simulated corners leave five codes in hand at slow_cold and three at fast_hot.
+A die that would need more than code 31 stays below 354 Hz at code 31. The simulated corners leave five codes in hand at slow_cold and three at fast_hot.
 
 ## Layout
 
@@ -128,24 +128,24 @@ The channel is one cell, watnel, drawn by `layout/watnel.py` from the six drawn 
 
 Set VINT to the sensor voltage below which the channel must stay silent. The channel starts to fire a few tens of millivolts above VINT and reaches full scale 300 mV above it, so keep the sensor's useful span within those 300 mV. VINT needs no current, so a shared resistor ladder or DAC can drive the intercepts of many channels.
 
-Choose RANGE for the rate that the decoder expects. The high range gives about 375 Hz at full scale and the low range about a ninth of it. The spike width is the same in both ranges, so the low range is not exactly a tenth of the high one (the range ratio is about 8.8 to 9.0).
+Choose RANGE for the rate that the decoder expects. The high range gives about 354 Hz at full scale and the low range about a ninth of it. The spike width is the same in both ranges, so the low range is not exactly a tenth of the high one (the range ratio is about 9.0 to 9.2).
 
-Drive SPIKE into one logic gate. Each spike is a pulse of 171 to 282 us over the corners, and the channel is refractory for that time. The channel needs no clock and no reset. After a 10 us supply ramp it comes up silent at every corner: the silent bench counts no spike from the ramp on, including the time in which the reference starts (under 1 ms).
+Drive SPIKE into one logic gate. Each spike is a pulse of 134 to 221 us over the corners, and the channel is refractory for that time. The channel needs no clock and no reset. After a 10 us supply ramp it comes up silent at every corner: the silent bench counts no spike from the ramp on, including the time in which the reference starts (under 1.2 ms).
 
 ## Block figures
 
-The model bench measures each block alone at each corner's supply and temperature and at its searched code, with every block extracted. These are the figures that set the rate.
+The model bench of the last `signoff run signoff/watnel.toml` measures each block alone at each corner's supply and temperature and at its searched code, with every block extracted. These are the figures that set the rate.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | Trim code | 13 | 26 | 3 |
-| Full-scale input current, high range (nA) | 1.87 | 2.11 | 1.7 |
-| Full-scale input current, low range (nA) | 0.19 | 0.213 | 0.175 |
+| Full-scale input current, high range (nA) | 1.87 | 2.11 | 1.70 |
+| Full-scale input current, low range (nA) | 0.190 | 0.213 | 0.175 |
 | Leak at half the threshold, high range (pA) | 204 | 224 | 196 |
-| Membrane capacitance at half the threshold (pF) | 4.19 | 4.68 | 3.73 |
+| Membrane capacitance at half the threshold (pF) | 4.57 | 5.10 | 4.07 |
 | Schmitt upper threshold V_H (V) | 0.96 | 1.09 | 0.81 |
-| Schmitt trip delay (us) | 40.9 | 36.9 | 45.7 |
-| Spike width, reset length (us) | 237 | 283 | 179 |
-| Jitter at 40 Hz, estimate from .noise (%) | 0.086 | 0.17 | 0.087 |
+| Schmitt trip delay (us) | 39.1 | 34.8 | 44.6 |
+| Spike width, reset length (us) | 186 | 221 | 140 |
+| Jitter at 40 Hz, estimate from .noise (%) | 0.17 | 0.16 | 0.085 |
 
 A Python model in `model/` predicts the rate from these figures (doc/model.md). It agrees with the transistors within the model_agreement figures of the results table, and it gives the records above that are too long to simulate whole.

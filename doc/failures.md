@@ -70,9 +70,9 @@ Each entry is a failure met while the channel was built, with its cause and the 
 
 **Cascodes out of reach of their taps.** The bias block's wide cascodes (W up to 20 um) put parts of their diffusion farther from a substrate tap than the kit's latch-up rule allows. They are now drawn as parallel W=2 L=4 units beside the mirror units. The output currents moved by less than 0.4%.
 
-**The resistor fault is seen by LVS.** The reference resistor drawn with half its legs was expected to pass LVS, because resistor bodies are not compared. netgen merges the series legs and compares their total length (1388 um against 2776 um), so LVS reports it. The extracted netlist is still simulated by the fault run, where ib_tail doubles (40.2 nA against 20.1 nA at typical). The trim search then stops at code 0, and rate_fs_high_extracted catches the fault in the channel's configuration with 422.3 and 439.9 Hz at VINT = 0.8 and 0.3 V, against at most 408 Hz. With every block drawn the last `signoff run signoff/watnel.toml` reads 432.6 and 451.0 Hz. The row runs at the typical corner only, so that is the one corner where it is caught.
+**The resistor fault is seen by LVS.** The reference resistor drawn with half its legs was expected to pass LVS, because resistor bodies are not compared. netgen merges the series legs and compares their total length (1388 um against 2776 um), so LVS reports it. The extracted netlist is still simulated by the fault run, where ib_tail doubles (40.2 nA against 20.1 nA at typical). The trim search then stops at code 0, and rate_fs_high_extracted catches the fault in the channel's configuration with 422.3 and 439.9 Hz at VINT = 0.8 and 0.3 V, against at most 408 Hz. With the reference split from the tap, the last `signoff run signoff/watnel.toml` reads 425.8 and 408.7 Hz at VINT = 0.3 and 0.8 V. The reading at VINT = 0.8 V lies only 0.2% over the limit, because the design is now centred on 354 Hz at code 13, so the catch rests on VINT = 0.3 V. The row runs at the typical corner only, so that is the one corner where it is caught.
 
-**Start-up fault not caught at fast_hot.** With the start-up sense gate tied to the wrong node, the reference starts from leakage alone. reference_settling catches it at typical (7.11 ms) and slow_cold (10 ms, the run length), but at fast_hot the leakage starts the loop within 0.42 ms, under the 2 ms limit. The design is not changed to catch it there.
+**Start-up fault not caught at fast_hot.** With the start-up sense gate tied to the wrong node, the reference starts from leakage alone. reference_settling catches it at typical (7.14 ms) and slow_cold (10 ms, the run length), but at fast_hot the leakage starts the loop within 0.44 ms, under the 2 ms limit (the last `signoff run signoff/watnel_bias.toml`, with one tap on the reference). The design is not changed to catch it there.
 
 **MIM vias outside the top plate's enclosure.** The shared capacitor drawing spread its via3 cuts from 0.2 um inside the capm edge, which on the membrane's 23 um and the one-shot's 18 um plates left the outer cuts 0.005 and 0.055 um inside met4 against 0.065 um (KLayout rule m4.3, 912 and 88 errors). The cuts now start 0.3 um inside capm. The bias block's 10 um plate gets the same cut array as before.
 
@@ -122,7 +122,7 @@ Each entry is a failure met while the channel was built, with its cause and the 
 
 ## Model
 
-**Leak bias from the one-shot's line, caught by the model.** The planted fault `tests/faults/leak_wiring.patch` takes the membrane's leak bias from ib_oneshot in the channel netlist. The leak diodes then share the one-shot's 1 nA, so the leak stays the same in both ranges and the one-shot runs on part of its current, while the block benches that build the model never see the wiring. In the last `signoff run signoff/watnel.toml` model_agreement read 58.3, 54.4 and 70.9% at typical, slow_cold and fast_hot against at most 5%, with the low range worst (58.3, 54.4 and 70.9%, against 20.4, 21.1 and 15.6% in the high range), so the fault is caught at every corner. The miswired channel is silent at 60 mV in the low range, where a correct one fires at about 8 Hz.
+**Leak bias from the one-shot's line, caught by the model.** The planted fault `tests/faults/leak_wiring.patch` takes the membrane's leak bias from ib_oneshot in the slice netlist. The leak diodes then share the one-shot's 1 nA, so the leak stays the same in both ranges and the one-shot runs on part of its current, while the block benches that build the model never see the wiring. In the last `signoff run signoff/watnel.toml` model_agreement read 69.4, 53.9 and 70.4% at typical, slow_cold and fast_hot against at most 5%, with the low range worst (against 13.2, 14.2 and 9.4% in the high range), so the fault is caught at every corner. The miswired channel is silent at 60 mV in the low range, where a correct one fires at about 8 Hz.
 
 **Schmitt trigger bench fired twice on the slow ramp.** At slow_cold the model's Schmitt trigger bench stopped with fire rising twice on the 0.04 V/ms ramp. The second rise came 40 ns after the first, with a fall between, as the solver stepped fire back across VDD/2 while it switched. The bench now takes fire's first rise as the trip and treats a rise within 1 us of it as the same edge. A later rise still fails the bench.
 

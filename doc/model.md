@@ -9,12 +9,12 @@ The model in `model/` predicts the channel's spike rate from the behaviour of it
 
 ## Parameters
 
-Every parameter comes from a block bench that `python3 -m watnel.model` runs at the corner's supply and temperature and at the trim code that its own search found, with the bias block at that code feeding the block. No parameter is taken from the whole-channel runs that the model is compared with, and no block bench uses the channel's top-level netlist.
+Every parameter comes from a block bench that `python3 -m watnel.model` runs at the corner's supply and temperature and at the trim code that its own search found, with the bias block and a tap at that code feeding the block. No parameter is taken from the whole-channel runs that the model is compared with, and no block bench uses the channel's top-level netlist.
 
 | Parameter | Symbol | Block bench |
 |---|---|---|
-| Rectified current into the membrane's input against ΔV, each range | I_m(ΔV) | DC sweep of VIN from −100 to +310 mV on the bias block and the shaper, loaded by the membrane held at VDD/2 |
-| Leak against the membrane level, each range | I_leak(V) | DC sweep of the membrane from 0 to 1.4 V with no input current, ib_leak from the bias block (the Schmitt trigger's input draws no DC current and is left off) |
+| Rectified current into the membrane's input against ΔV, each range | I_m(ΔV) | DC sweep of VIN from −100 to +310 mV on the bias block, the tap and the shaper, loaded by the membrane held at VDD/2 |
+| Leak against the membrane level, each range | I_leak(V) | DC sweep of the membrane from 0 to 1.4 V with no input current, ib_leak from the tap (the Schmitt trigger's input draws no DC current and is left off) |
 | Share of the input current that reaches the membrane | a(V) | the same sweep with the range's full-scale I_m drawn from the membrane's input |
 | Membrane capacitance against its level | C(V) | AC admittance of the membrane at 1 kHz at 0 to 1.4 V in steps of 0.1 V, with the Schmitt trigger's input on it |
 | Upper threshold and trip delay | V_H, t_d | Schmitt trigger loaded by the one-shot, membrane ramps of 0.4 and 0.04 V/ms, V_trip = V_H + s · t_d |
@@ -23,15 +23,15 @@ Every parameter comes from a block bench that `python3 -m watnel.model` runs at 
 
 ## Agreement with the transistors
 
-The model bench then runs the channel's transients at ΔV = 60, 120, 180, 240 and 300 mV in both ranges at VINT = 0.55 V, each run sized from the model's own charge time, and prints error_pct_fs, the worst |f_model − f_transistors| as a share of that range's full-scale rate on the transistors, over both ranges. The specification's limit is 5%. A run that holds fewer than three spikes is repeated once, at most twice as long as the model's run, and a channel that stays silent there reads 0 Hz.
+The model bench then runs the channel's transients at ΔV = 60, 120, 180, 240 and 300 mV in both ranges at VINT = 0.55 V, each run sized from the model's own charge time, and prints error_pct_fs, the worst |f_model − f_transistors| as a share of that range's full-scale rate on the transistors, over both ranges. The specification's limit is 5%. A run that holds fewer than two spikes is repeated once, at most twice as long as the model's run, and a channel that stays silent there reads 0 Hz.
 
 The model_agreement row and its figures at every corner are in the datasheet's results table, from the last `signoff run signoff/watnel.toml`.
 
 ## Intercept spread and jitter
 
-The intercept spread is an estimate from Pelgrom's law with the threshold mismatch coefficients of the kit's Monte Carlo set (vth0_slope of each device type) and the gate areas read from the schematics. Each matched pair adds a current error of I · σ_ΔVT / (n U_T) at the intercept (weak inversion, n = 1.3): the input pair and the rectifying load at a quarter of the tail each, the bank against the output units and the membrane's PMOS copy at I_m, and the leak mirror at I_leak. Their root sum of squares, divided by the slope of the net membrane current against ΔV from the shaper bench, is the intercept sigma. The model bench prints it as intercept_sigma_high_mv and intercept_sigma_low_mv. It is an estimate, and the 30-sample Monte Carlo of the intercept bench is the figure that the specification judges.
+The intercept spread is an estimate from Pelgrom's law with the threshold mismatch coefficients of the kit's cards (sw_mm_vth0 of each device type in models_global.spice) and the gate areas read from the schematics. Each matched pair adds a current error of I · σ_ΔVT / (n U_T) at the intercept (weak inversion, n = 1.3 for every device type, which an operating point puts at 1.57 for nfet_01v8 and 1.87 for pfet_01v8_lvt): the input pair and the rectifying load at a quarter of the tail each, the bank against the output units and the membrane's PMOS copy at I_m, and the leak mirror at I_leak. Their root sum of squares, divided by the slope of the net membrane current against ΔV from the shaper bench, is the intercept sigma. The model bench prints it as intercept_sigma_high_mv and intercept_sigma_low_mv. It is an estimate, and the 30-sample Monte Carlo of the intercept bench is the figure that the specification judges. In the last `signoff run signoff/watnel.toml` it read 6.25 mV at typical (high range) against 5.03 and 5.28 mV from the Monte Carlo at VINT = 0.3 and 0.8 V, about 20% high.
 
-The interval jitter is an estimate from .noise. The model finds the input that gives 40 Hz (in the low range, or the high range where the low range's full scale is under 40 Hz), the bench runs .noise of the membrane current there on the bias block, shaper and membrane, and `model/jitter.py` turns the spectrum into the charge that the noise adds over one interval, divided by the net current. It is printed as isi_jitter_estimate_pct. ngspice's devices are silent in transient, so the switching of the Schmitt trigger and the one-shot adds nothing to it.
+The interval jitter is an estimate from .noise. The model finds the input that gives 40 Hz (in the low range, or the high range where the low range's full scale is under 40 Hz), the bench runs .noise of the membrane current there on the bias block, tap, shaper and membrane, and `model/jitter.py` turns the spectrum into the charge that the noise adds over one interval, divided by the net current. It is printed as isi_jitter_estimate_pct. ngspice's devices are silent in transient, so the switching of the Schmitt trigger and the one-shot adds nothing to it.
 
 ## Records
 
@@ -39,4 +39,4 @@ The interval jitter is an estimate from .noise. The model finds the input that g
 
 ## Planted fault
 
-The patch `tests/faults/leak_wiring.patch` takes the membrane's leak bias from the one-shot's bias line in the channel netlist. The block benches never see that wiring, so the model predicts the correct channel while the transients run the miswired one. The fault's result at each corner is recorded in doc/failures.md.
+The patch `tests/faults/leak_wiring.patch` takes the membrane's leak bias from the one-shot's bias line in the slice netlist. The block benches never see that wiring, so the model predicts the correct channel while the transients run the miswired one. The fault's result at each corner is recorded in doc/failures.md.

@@ -1,6 +1,6 @@
 # Recorded sweeps
 
-These sweeps run outside CI as make targets. Each was run with the kit's models at the corner given, with the bias block and the shaper extracted from their layouts and the other blocks from their schematics, and its printed result is copied here as it came out.
+These sweeps run outside CI as make targets. Each was run with the kit's models at the corner given, with the bias block and the shaper extracted from their layouts and the other blocks from their schematics, and its printed result is copied here as it came out. The Schmitt threshold, headroom, range mismatch and pin-load sweeps were run before the reference was split from the per-channel tap and before the membrane and one-shot capacitors were last resized. The split keeps every device and node of the bias circuit, those benches run at the fixed code 13, and none of them reads the two capacitors, so they were not run again. The assembled channel's table below is from the present design.
 
 ## Schmitt trigger thresholds
 
@@ -61,11 +61,11 @@ The VIN current flows through the VIN wells, which the pair's common source forw
 
 | Corner | VINT | Code | High range | Shift | Low range | Shift | Ratio |
 |---|---|---|---|---|---|---|---|
-| typical, 1.8 V | 0.3 V | 13 | 379.1 Hz | −0.14% | 42.63 Hz | 0.00% | 8.89 |
-| typical, 1.8 V | 0.8 V | 13 | 363.5 Hz | −0.06% | 40.74 Hz | +0.02% | 8.92 |
-| slow_cold, 1.62 V | 0.3 V | 26 | 337.6 Hz | −0.25% | 37.81 Hz | −0.03% | 8.93 |
-| slow_cold, 1.62 V | 0.8 V | 26 | 322.5 Hz | −0.34% | 35.99 Hz | −0.02% | 8.96 |
-| fast_hot, 1.98 V | 0.3 V | 3 | 456.3 Hz | −0.27% | 51.91 Hz | +0.09% | 8.79 |
-| fast_hot, 1.98 V | 0.8 V | 3 | 439.4 Hz | −0.30% | 49.86 Hz | +0.11% | 8.81 |
+| typical, 1.8 V | 0.3 V | 13 | 357.5 Hz | −0.45% | 39.29 Hz | −0.08% | 9.10 |
+| typical, 1.8 V | 0.8 V | 13 | 342.5 Hz | −0.21% | 37.52 Hz | −0.14% | 9.13 |
+| slow_cold, 1.62 V | 0.3 V | 26 | 318.9 Hz | −0.49% | 34.85 Hz | −0.08% | 9.15 |
+| slow_cold, 1.62 V | 0.8 V | 26 | 304.3 Hz | −0.28% | 33.15 Hz | −0.13% | 9.18 |
+| fast_hot, 1.98 V | 0.3 V | 3 | 429.3 Hz | −0.46% | 47.79 Hz | −0.25% | 8.98 |
+| fast_hot, 1.98 V | 0.8 V | 3 | 413.0 Hz | −0.52% | 45.92 Hz | −0.19% | 9.00 |
 
-The top-level wiring moves the rates by a third of a percent at most, and every code is the same. Every figure is inside the specification's rows for its corner. The range ratio at fast_hot and VINT = 0.3 V reads 8.79 on the assembled channel, under the 8.8 to which the project row range_ratio_centred holds the channel's configuration (8.82 there). That row is not judged on the assembled channel, and the specification's 8 to 12 holds with margin.
+The runs were made with the reference split from the tap, every block drawn as it is now and the trim target at 354 Hz. The top-level wiring moves the rates by about half a percent at most, and every code is the same. Every figure is inside the specification's rows for its corner. The low range at slow_cold, 1.62 V and VINT = 0.8 V reads 33.15 Hz on the assembled channel, 10.5% above its 30 Hz limit, and the range ratio at fast_hot 8.98, above the 8.8 to which the project row range_ratio_centred holds the channel's configuration.
