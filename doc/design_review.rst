@@ -8,7 +8,8 @@ plan added T1 to T7. The spread shaper was then proposed and given with the
 specification and the plan to one more reader, who worked cases against it at
 the worst corners (V1 to V5). The crossings and the finer time step found C1
 and C2, and the drawn and extracted blocks E1 to E4. A reading of the first
-drawing found L1 to L5, and a reading of the tile plan U1 to U5. The split of
+drawing found L1 to L5, and a reading of the tile plan U1 to U5, of which
+U2 to U5 belong to the tile and stay open until it is built. The split of
 the reference into per-channel taps was then given with the specification and
 the plan to one more reader, who worked cases against it at the worst corners
 (W1 to W4). The table keeps each failing case, its severity, the fix or the reason
@@ -374,6 +375,39 @@ when none is; the ``make`` targets are described in the README.
      - reference_settling in ``signoff run signoff/watnel_bias.toml`` and in
        ``signoff`` (both ranges, four outputs); the tile's start-up row, which
        is pending.
+   * - U2
+     - The range current ratio spreads 4.0% over mismatch (9.92 plus or minus
+       0.40, 30 samples), so at fast_hot the range ratio reads 7.8 at three
+       sigma, and in a tile the slowest low range 29.4 Hz.
+     - rate_fs_low and range_ratio fail on 0.5 to 1% of channels.
+     - Open. The bank and both range outputs are to be built from larger
+       units with the tile's spread allocation.
+     - The range ratio's spread row and the tile's low-range spread row,
+       which are pending (range-ratio-spread, tile-spread).
+   * - U3
+     - Every tile row on the extracted tile would cost about 320 CPU-minutes
+       against 24 in hand.
+     - Blocks CI.
+     - The tile's rows run on extracted leaf blocks under the hand-written
+       tile and slice in a models configuration, and only
+       rate_fs_high_extracted runs on the drawn tile. The channel's runs were
+       shortened to make room (doc/cpu_times.md).
+     - CI on a clean clone: 15 min 53 s and 104.6 CPU-minutes, before the
+       tile's benches, which are pending.
+   * - U4
+     - Reaching 3% between channels needs every device group sized, not only
+       the membrane copy and the tail source, and the model reads mismatch
+       high.
+     - Risks the spread row and the area budget.
+     - Open. The spread is to be allocated by group (W1 and W2 above).
+     - The tile's spread rows, which are pending (tile-spread).
+   * - U5
+     - A trim search on the mean of four channels lets one dead or split
+       channel pull the other three off their windows.
+     - One bad slice spoils four channels.
+     - Open. The tile's search is to run on the mean of its two middle
+       channels and print every channel's rate.
+     - The tile's function rows, which are pending.
    * - W1
      - A Monte Carlo of 400 taps (16 on one reference, 25 seeds, typical)
        spread ib_tail by 0.70%, ib_leak by 2.89%, ib_schmitt by 3.05% and
