@@ -355,6 +355,16 @@ def pack(intervals):
     return tracks
 
 
+def trunk_slots(left, right, keepouts):
+    """Trunk slots at TRUNK_PITCH across left to right, and those of them clear
+    of every keepout."""
+    slots = [snap(left + 0.5 + index * TRUNK_PITCH)
+             for index in range(int((right - left - 1.0) / TRUNK_PITCH) + 1)]
+    free = [x for x in slots
+            if not any(low - TRUNK / 2 <= x <= high + TRUNK / 2 for low, high in keepouts)]
+    return slots, free
+
+
 class Floor:
     """Rows stacked bottom up, each with a channel of met2 tracks above it.
 
@@ -384,8 +394,25 @@ class Floor:
             pins_by_row.append(row.pins)
             keepouts += row.keepouts
 
-        rows_of = {}
-        xs_of = {}
+        names, xs_of = self.trunk_nets(pins_by_row)
+
+        # give each net the free slot nearest its median pin, busiest nets first
+        box = trial.cell.dbbox()
+        _, free = trunk_slots(box.left, box.right, keepouts)
+        place = {}
+        for net in names:
+            xs = sorted(xs_of[net])
+            want = xs[len(xs) // 2]
+            best = min(free, key=lambda x: (abs(x - want), x))
+            free.remove(best)
+            place[net] = best
+        return place
+
+    def trunk_nets(self, pins_by_row):
+        """The nets that need a trunk (ports, probed nets and nets of several
+        rows, a side pin counting as a row of its own), busiest first, and the
+        x of every pin of each net."""
+        rows_of, xs_of = {}, {}
         for number, pins in enumerate(pins_by_row):
             for net, x, _, layer in pins:
                 rows_of.setdefault(net, set()).add(number)
@@ -397,21 +424,7 @@ class Floor:
         missing = set(self.ports + self.probed) - set(names)
         if missing:
             raise SystemExit(f"{self.name}: {sorted(missing)} reach no row")
-
-        # give each net the free slot nearest its median pin, busiest nets first
-        box = trial.cell.dbbox()
-        slots = [snap(box.left + 0.5 + index * TRUNK_PITCH)
-                 for index in range(int((box.width() - 1.0) / TRUNK_PITCH) + 1)]
-        free = [x for x in slots
-                if not any(low - TRUNK / 2 <= x <= high + TRUNK / 2 for low, high in keepouts)]
-        place = {}
-        for net in sorted(names, key=lambda net: (-len(xs_of[net]), net)):
-            xs = sorted(xs_of[net])
-            want = xs[len(xs) // 2]
-            best = min(free, key=lambda x: (abs(x - want), x))
-            free.remove(best)
-            place[net] = best
-        return place
+        return sorted(names, key=lambda net: (-len(xs_of[net]), net)), xs_of
 
     def assign_tracks(self, spans):
         """{net: track index} for one channel's {net: (left, right)}, by
@@ -727,19 +740,13 @@ class LaneFloor(Floor):
             left = box.left if left is None else min(left, box.left)
             right = box.right if right is None else max(right, box.right)
 
+        names, xs_of = self.trunk_nets(pins_by_row)
+
         # row n's devices lie at level 2n and its channel at level 2n + 1
-        levels, rows_of, xs_of = {}, {}, {}
+        levels = {}
         for number, pins in enumerate(pins_by_row):
-            for net, x, _, layer in pins:
-                side = layer == "side"
-                levels.setdefault(net, set()).add(2 * number + (0 if side else 1))
-                rows_of.setdefault(net, set()).update({number, -1} if side else {number})
-                xs_of.setdefault(net, []).append(x)
-        names = [net for net in xs_of
-                 if net in self.ports + self.probed or len(rows_of[net]) > 1]
-        missing = set(self.ports + self.probed) - set(names)
-        if missing:
-            raise SystemExit(f"{self.name}: {sorted(missing)} reach no row")
+            for net, _, _, layer in pins:
+                levels.setdefault(net, set()).add(2 * number + (0 if layer == "side" else 1))
 
         def crossed(net):
             low, high = min(levels[net]), max(levels[net])
@@ -758,10 +765,7 @@ class LaneFloor(Floor):
             return not any(low - room < x < high + room for low, high in spans)
 
         # slots across the rows, clear of the capacitors' keepouts, and lanes beyond
-        slots = [snap(left + 0.5 + index * TRUNK_PITCH)
-                 for index in range(int((right - left - 1.0) / TRUNK_PITCH) + 1)]
-        free = [x for x in slots
-                if not any(low - TRUNK / 2 <= x <= high + TRUNK / 2 for low, high in keepouts)]
+        slots, free = trunk_slots(left, right, keepouts)
         lanes = {"left": snap(slots[0] - TRUNK_PITCH), "right": snap(slots[-1] + TRUNK_PITCH)}
 
         # give the nets with a side their lanes, then the busiest nets their slots
@@ -773,7 +777,7 @@ class LaneFloor(Floor):
                     raise SystemExit(f"{self.name}: {net} has a lane but no trunk")
                 place[net] = lanes[side]
                 lanes[side] = snap(lanes[side] + step)
-        for net in sorted(names, key=lambda net: (-len(xs_of[net]), net)):
+        for net in names:
             if net in place:
                 continue
             xs = sorted(xs_of[net])

@@ -5,8 +5,8 @@ import sys
 from pathlib import Path
 
 from watnel import measure
+from watnel.datasheet import CORNERS
 
-CORNERS = ("typical", "slow_cold", "fast_hot")
 HEADER = """# Bench CPU time
 
 This file is written by `make cpu-times` (python3 -m watnel.cpu_times) from the run folders of the last
@@ -16,7 +16,6 @@ from ps as its last step, in whole seconds ("ngspice"). A command bench that fai
 given the span of its files' time stamps ("wall"). Checks other than the benches (DRC, LVS, extraction)
 are not counted here.
 """
-
 
 
 def corner_of(where):
