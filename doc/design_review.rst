@@ -12,7 +12,8 @@ drawing found L1 to L5, and a reading of the tile plan U1 to U5, of which
 U2 to U5 belong to the tile and stay open until it is built. The split of
 the reference into per-channel taps was then given with the specification and
 the plan to one more reader, who worked cases against it at the worst corners
-(W1 to W4). The table keeps each failing case, its severity, the fix or the reason
+(W1 to W4), from schematic simulations of one reference with four taps and
+whole slices and from hand estimates where a row says so. The table keeps each failing case, its severity, the fix or the reason
 for none, and the test or run that covers it. Figures of R1 to R9, S1 to S3, E1 to E4 and L1 to L5 come from the last sign-off runs,
 with every block extracted. The others were taken when they were found, from
 schematic simulations or with the core (the bias block and the shaper)
