@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 SIM := signoff sim signoff/watnel.toml
 
-.PHONY: all test unit signoff cpu-times tuning schmitt-thresholds shaper-headroom power-steps range-mismatch pin-loads crossings model-records channel-corners datasheet layout layout-png clean
+.PHONY: all test unit signoff cpu-times tuning schmitt-thresholds shaper-headroom power-steps range-mismatch pin-loads rate-spread crossings model-records channel-corners datasheet layout layout-png clean
 
 all: test
 
@@ -21,14 +21,21 @@ unit: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, so that the smaller ones fill the cores
-# that the channel's long runs leave idle. Each log is printed whole when all
-# have ended, in a fixed order, and any configuration that fails fails the target.
+# that the channel's and the tile's long runs leave idle. Those two share the
+# cores, five eighths for the tile, whose planted fault reruns its longest bench
+# at the end, and the others take one each, because a run that shares a core
+# with another costs up to half as much CPU time again. Each log is printed
+# whole when all have ended, in a fixed order, and any configuration that fails
+# fails the target.
 LOGS := build/logs
+TILE_CORES := $(shell n=$$(nproc); echo $$(( (5 * n + 7) / 8 )))
+CHANNEL_CORES := $(shell n=$$(nproc); t=$$(( (5 * n + 7) / 8 )); echo $$(( n > t ? n - t : 1 )))
 signoff: $(DEPS) layout
 	@mkdir -p $(LOGS) && rm -f $(LOGS)/*.status
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  ( signoff run $$config > $(LOGS)/$$name.log 2>&1; echo $$? > $(LOGS)/$$name.status ) & \
+	  case $$name in watnel) cores=$(CHANNEL_CORES);; watnel_tile) cores=$(TILE_CORES);; *) cores=1;; esac; \
+	  ( signoff run -j $$cores $$config > $(LOGS)/$$name.log 2>&1; echo $$? > $(LOGS)/$$name.status ) & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -63,6 +70,14 @@ power-steps: $(DEPS) layout
 # spread of the range current ratio over 30 fixed-seed mismatch samples, typical
 range-mismatch: $(DEPS) layout
 	$(SIM) range_mirror --corner typical --samples 30
+
+# rate spread between the channels of one tile: the model's share of each device
+# group on the schematic, then the tile's Monte Carlo of 30 samples on the
+# extracted blocks; the results are recorded in doc/sweeps.md
+TILE := signoff sim signoff/watnel_tile.toml
+rate-spread: $(DEPS) layout
+	$(TILE) spread_model --corner typical --schematic
+	$(TILE) tile_spread --corner typical --samples 30 || echo "tile_spread: a row is missed, see above"
 
 # current that VIN sources and VINT draws with VIN at 0 V, every corner, both VINT ends
 pin-loads: $(DEPS) layout

@@ -22,7 +22,7 @@ Vreset reset 0 0
 Vmem vmem_hold 0 0.9
 Rmem vmem vmem_hold 1
 XMDIODE1 ib_schmitt ib_schmitt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDIODE2 ib_oneshot ib_oneshot 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDIODE2 ib_oneshot ib_oneshot 0 0 sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 .control
 * full scale: tail source and the conducting VINT-side device

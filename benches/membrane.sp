@@ -1,6 +1,6 @@
 Watnel membrane function
 .param range_scale = 1
-.param imem_fs = {1.9n / range_scale}
+.param imem_fs = {3.8n / range_scale}
 .param leak_bias = {2n / range_scale}
 
 * timeline: hold from 0.5 V, one spike-width reset, charge, then a reset of the charged membrane

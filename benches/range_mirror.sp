@@ -29,5 +29,8 @@ let net_high_na = inet_high * 1e9
 let net_low_na = inet_low * 1e9
 let range_current_ratio = inet_high / inet_low
 print net_high_na net_low_na range_current_ratio
+
+* record this run's CPU seconds; ngspice reads commas and > itself, hence -o twice and tee
+shell ps -o times -o args -C ngspice | tee ngspice_cpu.txt
 .endc
 .end

@@ -13,7 +13,7 @@ Xbias vdd 0 trim4 trim3 trim2 trim1 trim0 nbias ncasc watnel_bias
 Xtap vdd 0 range nbias ncasc ib_tail ib_leak ib_schmitt ib_oneshot watnel_tap
 Vtail ib_tail_load 0 {vdd - 0.5}
 Rtail ib_tail_load ib_tail 1
-XMLEAK ib_leak ib_leak 0 0 sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLEAK ib_leak ib_leak 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * membrane ramp, 0 to 1.4 V and back at 0.35 V/ms, after the bias settles
 Vmem vmem 0 PWL(0 0 2m 0 6m 1.4 10m 0)

@@ -12,10 +12,10 @@ Cw_ib_schmitt ib_schmitt 0 20f
 * charge that the trigger kicks onto vmem stays there and shows in the trace.
 Vramp ramp 0 PWL(0 0 2m 0 6m 1.4 10m 0)
 Rramp ramp vmem 10meg
-XCM1 vmem 0 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-XCM2 vmem 0 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-XCM3 vmem 0 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-XCM4 vmem 0 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XCM1 vmem 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+XCM2 vmem 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+XCM3 vmem 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+XCM4 vmem 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 
 * trigger under test
 Xschmitt vdd 0 vmem ib_schmitt fire watnel_schmitt

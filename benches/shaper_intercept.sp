@@ -10,12 +10,16 @@ Rsensor sensor_swept vin 100k
 
 * shaper alone, high range, tail current as the bias block gives it at the nominal code
 Vrange range 0 {vdd}
-Itail ib_tail 0 20n
+Itail ib_tail 0 10n
 Xshaper vdd 0 vin vint ib_tail range imem watnel_shaper
 
 * membrane input: a copy of its diode and mirror, held at VDD/2 against a fixed leak
-XMPM imem imem vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPC vmem imem vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPM1A m1mid imem vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=13 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPM1B imem imem m1mid vdd sky130_fd_pr__pfet_01v8 w=3 l=13 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPM2A m2mid imem vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=13 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPM2B imem imem m2mid vdd sky130_fd_pr__pfet_01v8 w=3 l=13 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPCA cmid imem vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=13 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPCB vmem imem cmid vdd sky130_fd_pr__pfet_01v8 w=3 l=13 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Ileak vmem 0 0.2n
 Vhold vmem 0 {vdd/2}
 

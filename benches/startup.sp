@@ -17,22 +17,23 @@ Xtap vdd 0 range nbias ncasc ib_tail ib_leak ib_schmitt ib_oneshot watnel_tap
 
 * client diodes behind sense sources
 Vsense_ib_tail tail_diode ib_tail 0
-XMTAIL tail_diode tail_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTAILA tail_mid tail_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTAILB tail_diode tail_diode tail_mid vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Vsense_ib_leak ib_leak leak_diode 0
-XMLEAK1 leak_diode leak_diode 0 0 sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLEAK2 leak_diode leak_diode 0 0 sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLEAK3 leak_diode leak_diode 0 0 sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLEAK4 leak_diode leak_diode 0 0 sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLEAK5 leak_diode leak_diode 0 0 sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLEAK6 leak_diode leak_diode 0 0 sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLEAK7 leak_diode leak_diode 0 0 sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLEAK8 leak_diode leak_diode 0 0 sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLEAK9 leak_diode leak_diode 0 0 sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLEAK10 leak_diode leak_diode 0 0 sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLEAK1 leak_diode leak_diode 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMLEAK2 leak_diode leak_diode 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMLEAK3 leak_diode leak_diode 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMLEAK4 leak_diode leak_diode 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMLEAK5 leak_diode leak_diode 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMLEAK6 leak_diode leak_diode 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMLEAK7 leak_diode leak_diode 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMLEAK8 leak_diode leak_diode 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMLEAK9 leak_diode leak_diode 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMLEAK10 leak_diode leak_diode 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Vsense_ib_schmitt ib_schmitt schmitt_diode 0
 XMSCHMITT schmitt_diode schmitt_diode 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vsense_ib_oneshot ib_oneshot oneshot_diode 0
-XMONESHOT oneshot_diode oneshot_diode 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMONESHOT oneshot_diode oneshot_diode 0 0 sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * bias lines as in the channel
 Cw_ib_tail ib_tail 0 20f

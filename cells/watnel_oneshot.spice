@@ -3,23 +3,23 @@
 .subckt watnel_oneshot vdd vss fire ib_oneshot reset spike
 
 * mirror the bias current
-XMND ib_oneshot ib_oneshot vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ long L: mirror accuracy at 1 nA
-XMNM pbias ib_oneshot vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 1:1 copy of XMND
-XMPD pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ lvt: low V_SG at 1 nA
+XMND ib_oneshot ib_oneshot vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ long L, 36 um2: mirror accuracy at 1 nA
+XMNM pbias ib_oneshot vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ 1:1 copy of XMND
+XMPD pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ lvt: low V_SG at 1 nA
 
 * charge the timing capacitor while the latch is set
 * The ramp charges from set_n, which follows set, and is emptied only through a high-threshold
 * buffer on set_b, the node that moves last on a clear. The ramp holds between the two, so
 * timeout keeps pulling set low until set_b is well up, and a latch left between its states
 * never reaches the discharge switch.
-XMPC charge pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 1:1, long L: flat over supply
+XMPC charge pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ 1:1, long L: flat over supply
 XMPW ramp set_n charge vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ small switch, little charge kick
 XMNW ramp clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ L=1: off leakage well under 1% of the ramp current
 XCR ramp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ about 410 fF: a spike of about 7% of the full-scale period, which balances the range ratio at fast_hot against the low range at slow_cold
 
 * compare the ramp with an NMOS threshold
 XMNC compare ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ narrow, long: trips near 0.45 V
-XMPL compare pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 1 nA load
+XMPL compare pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ 1 nA load
 
 * invert to timeout
 XMPS tsupply pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 8 nA starve: short fight in the latch

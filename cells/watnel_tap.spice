@@ -1,31 +1,23 @@
 * Watnel bias tap
 .subckt watnel_tap vdd vss range nbias ncasc ib_tail ib_leak ib_schmitt ib_oneshot
 
-* tail sink, ten units in both ranges
-XTC ib_tail ncasc tailmid vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit for the fixed output unit
-XT0 tailmid nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit
-XT1 tailnine nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit
-XT2 tailnine nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit
-XT3 tailnine nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit
-XT4 tailnine nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit
-XT5 tailnine nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit
-XT6 tailnine nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit
-XT7 tailnine nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit
-XT8 tailnine nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit
-XT9 tailnine nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit
-XTC1 ib_tail ncasc tailnine vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
-XTC2 ib_tail ncasc tailnine vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
-XTC3 ib_tail ncasc tailnine vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
-XTC4 ib_tail ncasc tailnine vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
-XTC5 ib_tail ncasc tailnine vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
-XTC6 ib_tail ncasc tailnine vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
-XTC7 ib_tail ncasc tailnine vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
-XTC8 ib_tail ncasc tailnine vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
-XTC9 ib_tail ncasc tailnine vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
+* tail sink, five units in both ranges
+* Units W=4 L=16, the master's unit: the W/L of the earlier 2/8 ones with four times
+* the area, so the tail sink spreads about 0.5% between taps.
+XTC0 ib_tail ncasc tailmid vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
+XT0 tailmid nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output unit, 2 nA
+XTC1 ib_tail ncasc tailmid vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
+XT1 tailmid nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output unit, 2 nA
+XTC2 ib_tail ncasc tailmid vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
+XT2 tailmid nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output unit, 2 nA
+XTC3 ib_tail ncasc tailmid vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
+XT3 tailmid nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output unit, 2 nA
+XTC4 ib_tail ncasc tailmid vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each output unit
+XT4 tailmid nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output unit, 2 nA
 
 * NMOS to PMOS turn, one unit
 XCC pcascode ncasc turnmid vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
-XC0 turnmid nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output unit, 2 nA
+XC0 turnmid nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output unit, 2 nA
 
 * PMOS diode, ten units under ten cascode units
 XDC0 pcascode pcascode pmirror vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit, one for each diode unit

@@ -20,8 +20,8 @@ BLOCKS = {
     "watnel_bias": (1, False),
     "watnel_tap": (2, True),
     "watnel_shaper": (3, True),
-    "watnel_membrane": (4, False),
     "watnel_oneshot": (4, False),
+    "watnel_membrane": (4, False),
     "watnel_schmitt": (5, True),
 }
 
@@ -52,9 +52,9 @@ NETS = {
     "ncasc": [("watnel_bias", "ncasc", "up"), ("watnel_tap", "ncasc", "down")],
     "ib_tail": [("watnel_tap", "ib_tail", "up"), ("watnel_shaper", "ib_tail", "down")],
     # the tap's outputs leave it at its right end and rise past the shaper
-    "ib_leak": [("watnel_tap", "ib_leak", "up", 3), ("watnel_membrane", "ib_leak", "down")],
-    "ib_oneshot": [("watnel_tap", "ib_oneshot", "up", 3), ("watnel_oneshot", "ib_oneshot", "down")],
-    "ib_schmitt": [("watnel_tap", "ib_schmitt", "up", 3), ("watnel_schmitt", "ib_schmitt", "down")],
+    "ib_leak": [("watnel_tap", "ib_leak", "up"), ("watnel_membrane", "ib_leak", "down")],
+    "ib_oneshot": [("watnel_tap", "ib_oneshot", "up"), ("watnel_oneshot", "ib_oneshot", "down")],
+    "ib_schmitt": [("watnel_tap", "ib_schmitt", "up"), ("watnel_schmitt", "ib_schmitt", "down")],
     "imem": [("watnel_shaper", "imem", "up"), ("watnel_membrane", "imem", "down")],
     "vmem": [("watnel_membrane", "vmem", "up"), ("watnel_schmitt", "vmem", "down")],
     "fire": [("watnel_schmitt", "fire", "down"), ("watnel_oneshot", "fire", "up")],
@@ -63,10 +63,11 @@ NETS = {
 
 # Nets that run between two channels on met4 beside the blocks of the row
 # between them: net, lower channel and the block whose right end they pass.
-# Those of channel 3 pass between the membrane and the one-shot.
+# Those of channel 3 pass the membrane's right end.
 RISERS = [
     ("VDD", 1, "watnel_tap"), ("VSS", 1, "watnel_tap"),
-    ("VDD", 2, "watnel_shaper"), ("VSS", 2, "watnel_shaper"),
+    ("VDD", 2, "watnel_shaper"), ("VSS", 2, "watnel_shaper"), ("ib_leak", 2, "watnel_shaper"),
+    ("ib_oneshot", 2, "watnel_shaper"), ("ib_schmitt", 2, "watnel_shaper"),
     ("VDD", 3, "watnel_membrane"), ("VSS", 3, "watnel_membrane"), ("ib_schmitt", 3, "watnel_membrane"),
 ]
 
@@ -88,10 +89,12 @@ SHIELD_RUN = 1.0
 # lane ahead of the risers. The shaper's imem trunk ends between its pair and
 # its bank rows, which run the block's width.
 SIDESTEPS = {
-    ("watnel_shaper", "vint"): -11.6,       # between XMPK and XMFD
-    ("watnel_shaper", "vin"): 19.2,         # past XMFS
+    ("watnel_shaper", "vint"): 44.7,        # between the tail source and XMPF
+    ("watnel_shaper", "range"): -4.7,       # beside vint
+    ("watnel_schmitt", "vmem"): "past",
+    ("watnel_shaper", "vin"): -60.8,        # past the left dummy of the tail source
     ("watnel_shaper", "imem"): "past",
-    ("watnel_oneshot", "ib_oneshot"): 19.7,  # between the NMOS mirror and XMNC
+    ("watnel_oneshot", "ib_oneshot"): 27.7,  # between the NMOS mirror and XMNC
     ("watnel_oneshot", "reset"): 3.0,       # past XMNO and XCAPS
 }
 

@@ -73,7 +73,7 @@ XSW0    nfet_lvt  4    0.5 leg0        trim0     ncasc
 
 # repeated units of the NMOS master: name prefix, count, model, W, L, drain, gate, source
 UNITS = [
-    ("XM", 10, "nfet", 2, 8, "nbias", "nbias", "vss"),
+    ("XM", 10, "nfet", 4, 16, "nbias", "nbias", "vss"),
     ("XMC", 10, "nfet", 2, 4, "ncasc", "ncasc", "nbias"),
 ]
 

@@ -9,15 +9,19 @@ PORTS = ["vdd", "vss", "imem", "ib_leak", "reset", "vmem"]
 
 # name, model, W, L, drain, gate, source; the body is vss for nfets and vdd for pfets
 DEVICES = """
-XMPM    pfet   1    8    imem     imem     vdd
-XMPC    pfet   1    8    vmem     imem     vdd
-XMNLK   nfet   1    10   vmem     ib_leak  vss
+XMPM1A  pfet   3    13   m1mid    imem     vdd
+XMPM1B  pfet   3    13   imem     imem     m1mid
+XMPM2A  pfet   3    13   m2mid    imem     vdd
+XMPM2B  pfet   3    13   imem     imem     m2mid
+XMPCA   pfet   3    13   cmid     imem     vdd
+XMPCB   pfet   3    13   vmem     imem     cmid
+XMNLK   nfet   1.5  15   vmem     ib_leak  vss
 XMNRS   nfet   0.5  20   vmem     reset    vss
 """
 
 # repeated units: name prefix, count, model, W, L, drain, gate, source
 UNITS = [
-    ("XMNLD", 10, "nfet", 1, 10, "ib_leak", "ib_leak", "vss"),
+    ("XMNLD", 10, "nfet", 1.5, 15, "ib_leak", "ib_leak", "vss"),
 ]
 
 # The leak unit sits in the middle of its ten diode units, so that a gradient
@@ -25,15 +29,17 @@ UNITS = [
 LEAK_DIODES = [f"XMNLD{number}" for number in range(1, UNITS[0][1] + 1)]
 LEAK = ["dummy"] + LEAK_DIODES[:5] + ["XMNLK"] + LEAK_DIODES[5:] + ["dummy"]
 
+# The copy unit sits between the two diode units, so the 2:1 mirror shares one
+# centroid.
 # Rows from the bottom up, each a list of groups placed left to right
 ROWS = [
     [LEAK],
-    [["dummy", "XMPM", "XMPC", "dummy"],
+    [["dummy", "XMPM1A", "XMPM1B", "XMPCA", "XMPCB", "XMPM2B", "XMPM2A", "dummy"],
      ["XMNRS"]],
 ]
 
 # membrane capacitor units, top plate first, in one row above the devices
-MIM = {f"XCM{number}": (23, 23, "vmem", "vss") for number in range(1, 5)}
+MIM = {f"XCM{number}": (22.3, 22.3, "vmem", "vss") for number in range(1, 5)}
 
 # The leak row spans the block, so the ports that the channel joins below it
 # leave in lanes past the row's right end, with the vss trunk between imem and

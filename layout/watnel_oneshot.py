@@ -12,14 +12,14 @@ PROBED = ["set", "set_b"]
 
 # name, model, W, L, drain, gate, source, body
 DEVICES = """
-XMND    nfet      2     8    ib_oneshot  ib_oneshot  vss       vss
-XMNM    nfet      2     8    pbias       ib_oneshot  vss       vss
-XMPD    pfet_lvt  2     8    pbias       pbias       vdd       vdd
-XMPC    pfet_lvt  2     8    charge      pbias       vdd       vdd
+XMND    nfet      3     12    ib_oneshot  ib_oneshot  vss       vss
+XMNM    nfet      3     12    pbias       ib_oneshot  vss       vss
+XMPD    pfet_lvt  3     12    pbias       pbias       vdd       vdd
+XMPC    pfet_lvt  3     12    charge      pbias       vdd       vdd
 XMPW    pfet      0.42  0.5  ramp        set_n       charge    vdd
 XMNW    nfet      0.42  1    ramp        clear       vss       vss
 XMNC    nfet      0.42  8    compare     ramp        vss       vss
-XMPL    pfet_lvt  2     8    compare     pbias       vdd       vdd
+XMPL    pfet_lvt  3     12    compare     pbias       vdd       vdd
 XMPS    pfet_lvt  4     2    tsupply     pbias       vdd       vdd
 XMPT    pfet      0.42  0.5  timeout     compare     tsupply   vdd
 XMNT    nfet      0.42  1    timeout     compare     vss       vss

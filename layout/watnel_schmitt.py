@@ -10,13 +10,13 @@ PORTS = ["vdd", "vss", "vmem", "ib_schmitt", "fire"]
 # name, model, W, L, drain, gate, source; the body is vss for nfets and vdd for pfets
 DEVICES = """
 XMN0    nfet      2     4    ib_schmitt  ib_schmitt  vss
-XMN1    nfet      0.5   4    pbias       ib_schmitt  vss
-XMP0    pfet_lvt  0.5   4    pbias       pbias       vdd
+XMN1    nfet      2     16   pbias       ib_schmitt  vss
+XMP0    pfet_lvt  2     16   pbias       pbias       vdd
 XMI1    nfet_lvt  0.42  20   sense       vmem        input
 XMI2    nfet_lvt  0.42  20   input       vmem        shift
 XMD1    nfet_lvt  0.42  20   shift       shift       diode
 XMD2    nfet_lvt  0.42  20   diode       shift       vss
-XMPL    pfet_lvt  2     4    sense       pbias       vdd
+XMPL    pfet_lvt  8     16   sense       pbias       vdd
 XMH     nfet      0.5   2    sense       ib_schmitt  hyst
 XMS     nfet      0.42  0.5  hyst        gain        vss
 XMGS    pfet_lvt  8     4    gsupply     pbias       vdd
@@ -69,13 +69,18 @@ ROWS = [
 ]
 
 
-# start-up capacitor on gain, top plate first
-MIM = {"XCG": (4, 4, "gain", "vss")}
+# start-up capacitors on gain and sense, top plate first, each at its x in
+# its own row: gain's at the left end and sense's near sense's devices, far
+# from it
+MIM = {"XCG": (4, 4, "gain", "vss"), "XCS": (4, 4, "sense", "vdd")}
+MIM_X = {"XCG": 0.8, "XCS": 60.0}
 
 
 def draw_capacitor(canvas, base, row):
-    """The start-up capacitor at the left end of its own row; returns the top."""
-    _, top = parts.draw_mim(canvas, 0.8, base, *MIM["XCG"], row)
+    """The start-up capacitors in their own row; returns the top."""
+    top = base
+    for name, x in MIM_X.items():
+        top = max(top, parts.draw_mim(canvas, x, base, *MIM[name], row)[1])
     return top
 
 

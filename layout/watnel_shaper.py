@@ -12,9 +12,10 @@ PROBED = ["tail", "din", "dref"]
 
 # name, model, W, L, drain, gate, source, body
 DEVICES = """
-XMPD1   pfet_lvt  2     8    ib_tail    ib_tail    vdd    vdd
-XMPD2   pfet_lvt  2     8    ib_tail    ib_tail    vdd    vdd
-XMPT    pfet_lvt  2     8    tail       ib_tail    vdd    vdd
+XMPDA   pfet_lvt  10    20   dmid       ib_tail    vdd    vdd
+XMPDB   pfet_lvt  10    20   ib_tail    ib_tail    dmid   vdd
+XMPTA   pfet_lvt  10    20   tmid       ib_tail    vdd    vdd
+XMPTB   pfet_lvt  10    20   tail       ib_tail    tmid   vdd
 XMPF    pfet_lvt  1     20   fdiode     ib_tail    vdd    vdd
 XMFD    nfet      4     8    fdiode     fdiode     vss    vss
 XMFS    nfet      1     20   vgate      fdiode     vss    vss
@@ -26,11 +27,11 @@ XMPI2   pfet_lvt  8     16   din        vgate      tail   vin
 XMNI    nfet_lvt  20    8    din        din        vss    vss
 XMNC    nfet_lvt  20    8    dref       din        vss    vss
 XMPK    pfet_lvt  1     20   cbias      ib_tail    vdd    vdd
-XMKA    nfet      2     4    cbias      cbias      cmid   vss
-XMKB    nfet      2     4    cmid       cmid       vss    vss
-XMCH    nfet      2     8    imem       gate_high  outh   vss
-XMNL    nfet      2     4    outl       dref       vss    vss
-XMCL    nfet      0.42  16   imem       gate_low   outl   vss
+XMKA    nfet      5     10   cbias      cbias      cmid   vss
+XMKB    nfet      5     10   cmid       cmid       vss    vss
+XMCH    nfet      4     8    imem       gate_high  outh   vss
+XMNL    nfet      5     10   outl       dref       vss    vss
+XMCL    nfet      0.42  8    imem       gate_low   outl   vss
 XMRP    pfet      0.42  0.5  range_n    range      vdd    vdd
 XMRN    nfet      0.42  0.5  range_n    range      vss    vss
 XMHP    pfet_lvt  0.42  1    gate_high  range_n    cbias  vdd
@@ -41,8 +42,8 @@ XMLN    nfet      0.42  1    gate_low   range      vss    vss
 
 # repeated units: name prefix, count, model, W, L, drain, gate, source
 UNITS = [
-    ("XMNX", 40, "nfet", 2, 4, "dref", "dref", "vss"),
-    ("XMNH", 10, "nfet", 2, 4, "outh", "dref", "vss"),
+    ("XMNX", 20, "nfet", 5, 10, "dref", "dref", "vss"),
+    ("XMNH", 10, "nfet", 5, 10, "outh", "dref", "vss"),
 ]
 
 # Wide devices are drawn as parallel fingers of equal width, which LVS merges
@@ -102,7 +103,7 @@ ROWS = [
      ["XMRP"],
      ["XMHP", "XMLP"]],
     [("apart", PAIR)],
-    [["dummy", "XMPD1", "XMPT", "XMPD2", "dummy"],
+    [["dummy", "XMPDA", "XMPTA", "XMPTB", "XMPDB", "dummy"],
      ["XMPF", "XMPK"],
      ["XMFD", "XMFS"]],
 ]

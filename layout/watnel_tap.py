@@ -15,10 +15,8 @@ EXITS = {"nbias": "up", "ncasc": "up", "vdd": "up", "vss": "up", "range": "down"
 
 # name, model, W, L, drain, gate, source; the body is vss for nfets and vdd for pfets
 DEVICES = """
-XTC     nfet      2    4   ib_tail     ncasc     tailmid
-XT0     nfet      2    8   tailmid     nbias     vss
 XCC     nfet      2    4   pcascode    ncasc     turnmid
-XC0     nfet      2    8   turnmid     nbias     vss
+XC0     nfet      4    16  turnmid     nbias     vss
 XLC0    pfet_lvt  2    4   ib_leak     pcascode  leakmid
 XL0     pfet_lvt  1    20  leakmid     pmirror   vdd
 XLSW    nfet      1    8   leakhigh    range     ib_leak
@@ -26,8 +24,8 @@ XLSW    nfet      1    8   leakhigh    range     ib_leak
 
 # repeated units: name prefix, numbers, model, W, L, drain, gate, source
 UNITS = [
-    ("XT", range(1, 10), "nfet", 2, 8, "tailnine", "nbias", "vss"),
-    ("XTC", range(1, 10), "nfet", 2, 4, "ib_tail", "ncasc", "tailnine"),
+    ("XT", range(5), "nfet", 4, 16, "tailmid", "nbias", "vss"),
+    ("XTC", range(5), "nfet", 2, 4, "ib_tail", "ncasc", "tailmid"),
     ("XD", range(10), "pfet_lvt", 1, 20, "pmirror", "pmirror", "vdd"),
     ("XDC", range(10), "pfet_lvt", 2, 4, "pcascode", "pcascode", "pmirror"),
     ("XL", range(1, 10), "pfet_lvt", 1, 20, "leaknine", "pmirror", "vdd"),
@@ -63,11 +61,10 @@ PMOS_CASCODES = (["dummy"] + [f"XLC{number}" for number in range(1, 10)] + ["XLC
                  + [f"XSC{number}" for number in range(5, 10)] + [f"XOC{number}" for number in range(5)]
                  + ["dummy"])
 
-# The tail units around the turn unit XC0, so their centroid is its own, and
-# their cascodes beside them in the same order
-TAIL = (["dummy"] + [f"XT{number}" for number in range(1, 5)] + ["XT0", "XC0"]
-        + [f"XT{number}" for number in range(5, 10)] + ["dummy"])
-TAIL_CASCODES = [f"XTC{number}" for number in range(1, 5)] + ["XTC", "XCC"] + [f"XTC{number}" for number in range(5, 10)]
+# The turn unit XC0 among the tail units, and their cascodes beside them in
+# the same order
+TAIL = ["dummy", "XT0", "XT1", "XC0", "XT2", "XT3", "XT4", "dummy"]
+TAIL_CASCODES = ["XTC0", "XTC1", "XCC", "XTC2", "XTC3", "XTC4"]
 
 # Rows from the bottom up, each a list of groups placed left to right. The
 # PMOS rows run the full width, so the trunks that pass them take the side

@@ -50,3 +50,54 @@ def intercept_sigma(errors, slope):
     if not slope > 0:
         raise ModelError(f"spread: the net current must rise with the input (slope {slope:g} A/V)")
     return float(np.sqrt(np.sum(errors ** 2)) / slope)
+
+
+# Rate spread between channels
+#
+# A mirror whose devices carry the same current density multiplies its input
+# by exp(-dVT / (Id/gm)), so the spread of its ratio is
+#
+#     sigma_ln = A_VT sqrt(1/A_in + 1/A_out) / (Id/gm)
+#
+# with Id/gm taken from an operating point of the mirror's input device. The
+# rate of one spike period, f = 1 / (t_w + C V_H / (I - I_leak)), moves with
+# each quantity X by d ln f / d ln X, and the groups add as a root sum of squares.
+
+def mirror_sigma(model, area_in, area_out, id_over_gm):
+    """Spread of ln(I_out / I_in) of a weak- or moderate-inversion mirror."""
+    if not id_over_gm > 0:
+        raise ModelError(f"spread: Id/gm must be positive, got {id_over_gm}")
+    return pair_sigma(model, area_in, area_out) / id_over_gm
+
+
+def source_sigma(model, area, id_over_gm):
+    """Spread of ln(I) of devices of the given total area mirrored from a reference
+    that every channel shares, so that only these devices differ between channels."""
+    if model not in A_VT:
+        raise ModelError(f"spread: no mismatch coefficient for {model}")
+    if not (area > 0 and id_over_gm > 0):
+        raise ModelError("spread: area and Id/gm must be positive")
+    return A_VT[model] / math.sqrt(area) / id_over_gm
+
+
+def sensitivities(charge_share, leak_share):
+    """d ln f / d ln X for the net membrane current's source, the leak, the spike
+    width and the upper threshold, from the charge's share of the period and the
+    leak's share of the input current."""
+    if not (0 < charge_share <= 1 and 0 <= leak_share < 1):
+        raise ModelError(f"spread: charge share {charge_share} and leak share {leak_share} out of range")
+    current = charge_share / (1 - leak_share)
+    return {
+        "current": current,
+        "leak": -current * leak_share,
+        "width": -(1 - charge_share),
+        "threshold": -charge_share,
+    }
+
+
+def root_sum_square(shares):
+    """Root sum of squares of the groups' shares."""
+    values = np.asarray(list(shares), dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ModelError("spread: no shares to add")
+    return float(np.sqrt(np.sum(values ** 2)))

@@ -72,3 +72,10 @@ def test_margin_of_a_pass_or_fail_figure_is_none():
     assert datasheet.margin({"min": 1}, [1.0, 1.0, 1.0]) is None
     assert datasheet.margin({"min": 1}, [1.0, 0.0]) is None
     assert datasheet.margin({"min": 1}, [1.5]) == pytest.approx(50.0)
+
+
+def test_statistic_of_a_mismatch_row():
+    assert datasheet.statistic_text({"statistic": "sigma"}) == "sigma"
+    assert datasheet.statistic_text({"statistic": "sigma/mean"}) == "sigma over mean"
+    assert datasheet.statistic_text({"statistic": "mean"}) == "mean"
+    assert datasheet.statistic_text({}) == "each"

@@ -14,7 +14,7 @@ EDGE = 10e-9
 VDD = 1.8
 
 
-def membrane_trace(scale=1, rise=2.7e-3, hold=0.002, reset_fall=3.6e-6, current=1.9e-9, bias=2e-9):
+def membrane_trace(scale=1, rise=2.7e-3, hold=0.002, reset_fall=3.6e-6, current=3.8e-9, bias=2e-9):
     """Piecewise-linear bench trace of one range: the hold from 0.5 V, a reset pulse,
     the charge to the rail and a reset of the charged membrane."""
     hold_end = 20e-3 * scale
@@ -52,16 +52,16 @@ def membrane_trace(scale=1, rise=2.7e-3, hold=0.002, reset_fall=3.6e-6, current=
 
 def write_ranges(folder, high=None, low=None):
     write_trace(folder / "membrane_high.txt", membrane_trace(**(high or {})))
-    defaults = {"scale": 10, "rise": 27e-3, "current": 0.19e-9, "bias": 0.2e-9}
+    defaults = {"scale": 10, "rise": 27e-3, "current": 0.38e-9, "bias": 0.2e-9}
     write_trace(folder / "membrane_low.txt", membrane_trace(**(defaults | (low or {}))))
 
 
 def test_capacitance_follows_the_cap_corner():
     print("membrane: capacitance at the three cap corners")
-    # four 22 um units: 2 fF/um2 over 484 um2 and 0.19 fF/um over 88 um each
-    assert membrane.capacitance("typ") == pytest.approx(3.9389e-12, rel=1e-3)
-    assert membrane.capacitance("high") / membrane.capacitance("typ") == pytest.approx(1.1278, rel=2e-3)
-    assert membrane.capacitance("low") / membrane.capacitance("typ") == pytest.approx(0.8766, rel=2e-3)
+    # four 22.3 um units: 2 fF/um2 over 497.29 um2 and 0.19 fF/um over 89.2 um each
+    assert membrane.capacitance("typ") == pytest.approx(4.046112e-12, rel=1e-4, abs=0)
+    assert membrane.capacitance("high") / membrane.capacitance("typ") == pytest.approx(1.12767, rel=2e-4)
+    assert membrane.capacitance("low") / membrane.capacitance("typ") == pytest.approx(0.87675, rel=2e-4)
 
 
 def test_unknown_cap_corner_fails():
@@ -74,12 +74,12 @@ def test_known_answer(tmp_path):
     write_ranges(tmp_path)
     figures = membrane.figures_membrane(tmp_path, "typ")
 
-    # 4.302 pF over 1.0 V at 1.9 nA less a tenth of 2 nA
-    assert figures["high_expected_ms"] == pytest.approx(2.5306, rel=1e-3)
+    # 4.046 pF over 1.0 V at half of 3.8 nA less a tenth of 2 nA
+    assert figures["high_expected_ms"] == pytest.approx(2.38007, rel=1e-3)
     assert figures["high_rise_ms"] == pytest.approx(2.7, abs=2e-3)
-    assert figures["high_rise_error_pct"] == pytest.approx(6.69, abs=0.1)
+    assert figures["high_rise_error_pct"] == pytest.approx(13.44, abs=0.1)
     assert figures["low_rise_ms"] == pytest.approx(27.0, abs=0.02)
-    assert figures["low_expected_ms"] == pytest.approx(25.306, rel=1e-3)
+    assert figures["low_expected_ms"] == pytest.approx(23.8007, rel=1e-3)
 
     # the clear crosses 50 mV after 1.75 of 1.8 V of a 3.6 us fall
     assert figures["high_reset_us"] == pytest.approx(3.5, abs=0.02)
@@ -91,7 +91,7 @@ def test_known_answer(tmp_path):
 def test_slow_corner_capacitance_moves_the_prediction(tmp_path):
     write_ranges(tmp_path)
     figures = membrane.figures_membrane(tmp_path, "high")
-    assert figures["high_expected_ms"] == pytest.approx(2.5306 * 1.1271, rel=3e-3)
+    assert figures["high_expected_ms"] == pytest.approx(2.38007 * 1.12767, rel=3e-3)
 
 
 @pytest.mark.parametrize("high, low", [

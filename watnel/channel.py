@@ -13,12 +13,13 @@ FULL_SCALE = 0.3
 # The channel powers up at the start of each run and the sensor steps at INPUT_STEP,
 # once the reference has settled (within 2 ms) and any power-up spike has ended.
 INPUT_STEP = 3e-3
+RAMP = 10e-6
 
-# A search run holds three spikes from about 300 Hz up, so the codes around the
-# target are read from whole intervals, and a single spike below about 200 Hz,
-# whose rate bound is then still below the target, so the bisection turns the
-# right way.
-SEARCH_RUN = 10e-3
+# A search run holds two spikes from about 310 Hz up, so the codes around the
+# target are read from their first whole interval, and below that a single
+# spike, whose rate bound then lies under the target, so the bisection turns
+# the right way.
+SEARCH_RUN = 6.5e-3
 # A full-scale run holds at least three spikes down to 270 Hz (high) and 32 Hz (low).
 FULL_SCALE_RUN = {True: 12e-3, False: 100e-3}
 # A 20 us step let gear integration flip a set latch at ff, 70 C and 1.62 V, so that one
@@ -35,7 +36,8 @@ RATE_STEP = {True: 10e-6, False: 20e-6}
 # every spike whole at the usual steps, for about a quarter more run time. On the
 # extracted top level the steps are finer still, at which the high-range periods
 # agree with a 0.2 us run within 0.05%.
-RELTOL = "reltol=1e-4"
+RELTOL = 1e-4
+LOOSE = 1e-3
 TOP_LEVEL_MAX_STEP = {True: 1e-6, False: 5e-6}
 # Steps on the edges fall below 1 ns, and a run of seconds then needs more digits than
 # the default for its time column to keep rising.
@@ -107,7 +109,8 @@ def max_step(env, high_range):
     return (TOP_LEVEL_MAX_STEP if env.get("top_level") else RATE_STEP)[high_range]
 
 
-def transient(env, name, vint, offset, high_range, code, length, max_step, search=False, supply_current=False):
+def transient(env, name, vint, offset, high_range, code, length, max_step, search=False, supply_current=False,
+              loose=False, silent=False):
     """Power up the channel in its fixture, step the input and run for length after the step.
 
     With search set the run is made at the search conditions (27 C, 1.8 V) with
@@ -119,16 +122,54 @@ def transient(env, name, vint, offset, high_range, code, length, max_step, searc
     spike into a pulse of a few microseconds and the whole spike after it (seen
     at 10 us and gone at 5 and 1 us). A run with a pulse shorter than
     SPLIT_PULSE is therefore repeated at half the step, at most SPLIT_RETRIES
-    times; a split that stays is left for the spike_pulse row to catch.
+    times; a split that stays is left for the spike_pulse row to catch. A spike
+    before the input step, or after it in a run that is silent by design, is
+    repeated the same way, and what the last run shows stands. With loose set
+    the run starts at reltol LOOSE (see settings).
     """
-    for retry in range(SPLIT_RETRIES + 1):
-        trace = _transient(env, name, vint, offset, high_range, code, length, max_step, search, supply_current)
+    def run(step, reltol):
+        return _transient(env, name, vint, offset, high_range, code, length, step, reltol, search, supply_current)
+
+    def fault(trace):
         shortest = shortest_pulse(trace)
-        if shortest >= SPLIT_PULSE or retry == SPLIT_RETRIES:
-            return trace
-        max_step /= 2
-        print(f"{name}: a {shortest * 1e6:.3g} us pulse, run again at a {max_step * 1e6:.3g} us step", flush=True)
-    return trace
+        if shortest < SPLIT_PULSE:
+            return f"a {shortest * 1e6:.3g} us pulse"
+        if measure.spike_count(trace.time, trace.spike, trace.vdd, stop=trace.start):
+            return "a spike before the input step"
+        if silent and trace.edges().size:
+            return "a spike below the intercept"
+        return ""
+
+    return refined(name, run, fault, settings(max_step, loose))
+
+
+def settings(max_step, loose=False):
+    """Step and reltol of a run and of its repeats after a fault. A loose run,
+    which reads a rate to a percent or counts spikes, starts at reltol LOOSE,
+    at which a spike costs about a quarter of the points that it does at
+    RELTOL, and its first repeat is at RELTOL."""
+    if loose:
+        return [(max_step, LOOSE), (max_step, RELTOL), (max_step / 2, RELTOL)]
+    return halving(max_step)
+
+
+def halving(max_step, reltol=RELTOL):
+    """Settings of a run and of its repeats: the step halved each time at reltol."""
+    return [(max_step / 2 ** retry, reltol) for retry in range(SPLIT_RETRIES + 1)]
+
+
+def refined(name, run, fault, settings):
+    """run(max_step, reltol) at each of the settings in turn while fault() names
+    a fault in its result; the last result stands."""
+    for index, (max_step, reltol) in enumerate(settings):
+        result = run(max_step, reltol)
+        found = fault(result)
+        if not found or index == len(settings) - 1:
+            return result
+        following = settings[index + 1]
+        print(f"{name}: {found}, run again at a {following[0] * 1e6:.3g} us step and reltol "
+              f"{following[1]:g}", flush=True)
+    return result
 
 
 def shortest_pulse(trace):
@@ -139,29 +180,44 @@ def shortest_pulse(trace):
         return math.inf
 
 
-def _transient(env, name, vint, offset, high_range, code, length, max_step, search, supply_current):
-    vectors = "v(spike) v(vdd)" + " i(vsupply)" * supply_current
-    stop = float(f"{INPUT_STEP + length:.6g}")
+def simulate(env, name, params, includes, vectors, stop, max_step, search, reltol=RELTOL):
+    """Power up a fixture with params, run it to stop and return its columns and supply.
+
+    includes are the deck lines that bring in the circuit and its fixture. With
+    search set the run is made at the search conditions (27 C, 1.8 V) with the
+    corner's own models. Either way the log and the trace must show the
+    temperature and supply that were asked for.
+    """
     override = f"alterparam vdd = {SEARCH_VDD}\nreset\noption temp={SEARCH_TEMP:g}\n" if search else ""
+    tolerance = f"{reltol:.0e}".replace("e-0", "e-")
     body = (
-        f".param vint = {vint}\n.param vin_offset = {offset}\n"
-        f".param range = {1 if high_range else 0}\n.param trim = {code}\n"
-        f".param input_step = {INPUT_STEP}\n"
-        f"{channel_include(env)}"
-        f".include {spice.ROOT / 'benches/channel_fixture.spice'}\n"
-        f".options abstol=1e-14 method=gear {RELTOL}\n"
+        "".join(f".param {key} = {value}\n" for key, value in params.items())
+        + includes
+        + f".options abstol=1e-14 method=gear reltol={tolerance}\n"
         f".control\nset wr_singlescale\nset wr_vecnames\n{PRECISION}"
-        f"save {vectors}\n{override}"
+        f"save {' '.join(vectors)}\n{override}"
         f"tran 1u {stop:.6g} 0 {max_step:.6g}\n"
-        f"wrdata {name}.txt {vectors}\n.endc\n")
+        f"wrdata {name}.txt {' '.join(vectors)}\n.endc\n")
     log = spice.run(env["folder"], name, body, env)
     vdd, temp = (SEARCH_VDD, SEARCH_TEMP) if search else (env["vdd"], env["temp"])
     spice.check_conditions(log, name, temp)
-    columns = post.read_columns(env["folder"], f"{name}.txt", vectors.lower().split())
+    columns = post.read_columns(env["folder"], f"{name}.txt", [vector.lower() for vector in vectors])
     if float(columns["time"][-1]) < stop * (1 - 1e-6):
         raise spice.SimulationError(f"{name}: the run stops at {columns['time'][-1]:g} s")
     if abs(float(columns["v(vdd)"][-1]) - vdd) > 1e-6:
         raise spice.SimulationError(f"{name}: the supply ends at {columns['v(vdd)'][-1]:g} V, not {vdd:g} V")
+    return columns, vdd
+
+
+def _transient(env, name, vint, offset, high_range, code, length, max_step, reltol, search, supply_current):
+    vectors = ["v(spike)", "v(vdd)"] + ["i(vsupply)"] * supply_current
+    params = {"vint": vint, "vin_offset": offset, "range": 1 if high_range else 0, "trim": code,
+              "input_step": INPUT_STEP, "ramp": RAMP}
+    includes = (channel_include(env)
+                + f".include {spice.ROOT / 'benches/control_pins.spice'}\n"
+                + f".include {spice.ROOT / 'benches/channel_fixture.spice'}\n")
+    stop = float(f"{INPUT_STEP + length:.6g}")
+    columns, vdd = simulate(env, name, params, includes, vectors, stop, max_step, search, reltol)
     return Trace(columns, vdd, name)
 
 
@@ -245,7 +301,7 @@ def full_scale(env, code, vint, high_range):
 
 
 def sized_run(env, name, vint, offset, high_range, code, charge, width, cap=None):
-    """Run at an input below full scale, sized for its predicted charge time.
+    """Loose run at an input below full scale, sized for its predicted charge time.
 
     A run that still holds fewer than two spikes is repeated once, longer, as
     long as it is shorter than the cap, which is the range's RUN_CAP unless a
@@ -253,12 +309,13 @@ def sized_run(env, name, vint, offset, high_range, code, charge, width, cap=None
     """
     cap = RUN_CAP[high_range] if cap is None else min(cap, RUN_CAP[high_range])
     length = measure.run_length(charge, width, RUN_MARGIN, cap)
-    trace = transient(env, name, vint, offset, high_range, code, length, MAX_STEP[high_range])
+    trace = transient(env, name, vint, offset, high_range, code, length, MAX_STEP[high_range], loose=True)
     if trace.edges().size < 2 and length < cap:
         longer = measure.longer_run(trace.edges(), trace.start, width, length, RUN_MARGIN, cap)
         print(f"{name}: {trace.edges().size} spikes in {length * 1e3:.4g} ms, run again for {longer * 1e3:.4g} ms",
               flush=True)
-        trace = transient(env, f"{name}_longer", vint, offset, high_range, code, longer, MAX_STEP[high_range])
+        trace = transient(env, f"{name}_longer", vint, offset, high_range, code, longer, MAX_STEP[high_range],
+                          loose=True)
     return trace
 
 

@@ -8,12 +8,13 @@ from pathlib import Path
 
 from watnel import spice
 
-CONFIGS = ("watnel", "watnel_channel", "watnel_bias", "watnel_tap", "watnel_shaper", "watnel_membrane",
-           "watnel_schmitt", "watnel_oneshot")
+CONFIGS = ("watnel", "watnel_channel", "watnel_tile", "watnel_bias", "watnel_tap", "watnel_shaper",
+           "watnel_membrane", "watnel_schmitt", "watnel_oneshot")
 CORNERS = ("typical", "slow_cold", "fast_hot")
 SOURCE = {
     "watnel": "extracted blocks, hand-written top level",
     "watnel_channel": "extracted channel",
+    "watnel_tile": "extracted blocks, hand-written tile",
 }
 BEGIN = "<!-- begin results: written by python3 -m watnel.datasheet from the last signoff runs -->"
 END = "<!-- end results -->"
@@ -88,6 +89,11 @@ def margin(row, values):
     return 100 * min(distances)
 
 
+def statistic_text(row):
+    """What a mismatch row judges over its samples."""
+    return {"sigma/mean": "sigma over mean", "mean": "mean"}.get(row.get("statistic", ""), row.get("statistic", "each"))
+
+
 def limit_text(row):
     parts = []
     if "min" in row:
@@ -118,7 +124,7 @@ def table(build):
                 source = "model against the extracted blocks"
             name = row["name"] + (" (stretch)" if row.get("stretch") else "")
             if row.get("samples"):
-                name += f", sigma of {row['samples']} mismatch samples"
+                name += f", {statistic_text(row)} of {row['samples']} mismatch samples"
             lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | {' | '.join(cells)} | "
                          f"{margin_text} | {source} | signoff run signoff/{config}.toml |")
     return "\n".join(lines)

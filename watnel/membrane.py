@@ -15,11 +15,13 @@ MIM_DENSITY = {
     "low": (1.778e-15, 0.03e-15),
 }
 MIM_UNITS = 4
-MIM_SIDE = 23.0
+MIM_SIDE = 22.3
 
 RANGES = ("high", "low")
 COLUMNS = ("time", "v(vmem)", "v(reset)", "v(vdd)", "i(vsense_imem)", "i(vsense_ib_leak)")
 LEAK_RATIO = 10
+# the membrane's PMOS mirror: two diode units to one copy unit
+COPY_RATIO = 0.5
 
 THRESHOLD = 1.0
 HOLD_START = 0.5
@@ -35,9 +37,9 @@ RESET_LEVEL = 0.050
 # spike width, which is also the refractory time.
 RESET_TIME_LIMIT = 10e-6
 
-# The charge time is compared with C dV / (I - I_leak / 10) from the MIM units
+# The charge time is compared with C dV / (I / 2 - I_leak / 10) from the MIM units
 # alone. About 8% of extra capacitance (the Schmitt input gates, the junctions on
-# vmem and the wiring), the 1:1 PMOS copy's drain-voltage error and a 10% error
+# vmem and the wiring), the PMOS copy's drain-voltage error and a 10% error
 # of the leak mirror (1% of the net current) stay inside 20%, while a missing
 # capacitor unit (25%) or a doubled current falls outside it.
 RISE_TOLERANCE = 0.20
@@ -101,10 +103,10 @@ def range_figures(trace, capacitance_f):
     end = first_after(up, start, asserted[1], f"vmem rising through {THRESHOLD} V")
     current = measure.mean_current(time, trace["i(vsense_imem)"], start, end)
     leak = measure.mean_current(time, trace["i(vsense_ib_leak)"], start, end) / LEAK_RATIO
-    if not current - leak > 0:
+    if not COPY_RATIO * current - leak > 0:
         raise measure.MeasurementError(f"input {current:.3g} A does not exceed the leak {leak:.3g} A")
     rise = end - start
-    expected = capacitance_f * (THRESHOLD - level) / (current - leak)
+    expected = capacitance_f * (THRESHOLD - level) / (COPY_RATIO * current - leak)
 
     # reset of the charged membrane, and its level over the second half of the pulse
     charged = float(np.interp(asserted[1], time, vmem))

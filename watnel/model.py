@@ -1,7 +1,6 @@
 """Rate model against the transistors."""
 
 import math
-import re
 import sys
 
 import numpy as np
@@ -9,7 +8,7 @@ import numpy as np
 from model import jitter as model_jitter
 from model import rate as model_rate
 from model import spread
-from watnel import channel, jitter, measure, post, spice, trim
+from watnel import channel, jitter, measure, post, rate_spread, spice, trim
 
 INPUTS_MV = (60, 120, 180, 240, 300)
 BANDS = ((True, "high"), (False, "low"))
@@ -27,20 +26,17 @@ FIRE_HIGH = 5e-6
 JITTER_HZ = 40.0
 RUN_REACH = 2
 
-# share of the shaper's excess current that reaches imem: output units over bank
-# units (10 of 40 in the high range, 1 of 40 in the low range)
-OUTPUT_SHARE = {True: 10 / 40, False: 1 / 40}
-
 # bias lines loaded by copies of their client diodes where the client is absent
 CLIENT_DIODES = {
-    "ib_tail": [f"XMTAIL{n} ib_tail ib_tail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 "
-                "pd=4.58 ps=4.58" for n in (1, 2)],
-    "ib_leak": [f"XMLEAK{n} ib_leak ib_leak 0 0 sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 "
-                "pd=2.58 ps=2.58" for n in range(1, 11)],
+    "ib_tail": ["XMTAILA tail_mid ib_tail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58",
+                "XMTAILB ib_tail ib_tail tail_mid vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 "
+                "pd=20.58 ps=20.58"],
+    "ib_leak": [f"XMLEAK{n} ib_leak ib_leak 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=15 ad=0.435 as=0.435 "
+                "pd=3.58 ps=3.58" for n in range(1, 11)],
     "ib_schmitt": ["XMSCHMITT ib_schmitt ib_schmitt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 "
                    "pd=4.58 ps=4.58"],
-    "ib_oneshot": ["XMONESHOT ib_oneshot ib_oneshot 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 "
-                   "pd=4.58 ps=4.58"],
+    "ib_oneshot": ["XMONESHOT ib_oneshot ib_oneshot 0 0 sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 "
+                   "pd=6.58 ps=6.58"],
 }
 
 # copies of the next stage's input devices
@@ -308,17 +304,17 @@ def intercept_spread(env, model, tail, high):
     ratio = float(np.interp(level, model.membrane.voltage, model.membrane.copy_ratio))
     leak = float(np.interp(level, model.membrane.voltage, model.membrane.leak))
     side = tail / 2 / 2
-    share = OUTPUT_SHARE[high]
-    current = model.shaper(offset)
     area = device_areas()
+    output = area["high"] if high else area["low"]
+    share = output / area["bank"]
+    current = model.shaper(offset)
     temp = env["temp"]
-    output = area["XMNH1"] * 10 if high else area["XMNL"]
     errors = [
-        ratio * share * spread.current_sigma(side, "pfet_lvt", 2 * area["XMPI1"], 2 * area["XMPR1"], temp),
-        ratio * share * spread.current_sigma(side, "nfet_lvt", area["XMNI"], area["XMNC"], temp),
-        ratio * spread.current_sigma(current, "nfet", 40 * area["XMNX1"], output, temp),
-        ratio * spread.current_sigma(current, "pfet", area["XMPM"], area["XMPC"], temp),
-        spread.current_sigma(leak, "nfet", 10 * area["XMNLD1"], area["XMNLK"], temp),
+        ratio * share * spread.current_sigma(side, "pfet_lvt", area["pair_in"], area["pair_ref"], temp),
+        ratio * share * spread.current_sigma(side, "nfet_lvt", area["load_in"], area["load_copy"], temp),
+        ratio * spread.current_sigma(current, "nfet", area["bank"], output, temp),
+        ratio * spread.current_sigma(current, "pfet", area["mirror_in"], area["mirror_copy"], temp),
+        spread.current_sigma(leak, "nfet", area["leak_in"], area["leak"], temp),
     ]
     step = 1e-3
     slope = (model.membrane.net_current(model.shaper(offset + step), level)
@@ -327,18 +323,16 @@ def intercept_spread(env, model, tail, high):
 
 
 def device_areas():
-    """Gate area (um2) of one device or unit of each matched group, read from the schematics."""
-    wanted = {"watnel_shaper": ("XMPI1", "XMPR1", "XMNI", "XMNC", "XMNX1", "XMNH1", "XMNL"),
-              "watnel_membrane": ("XMPM", "XMPC", "XMNLD1", "XMNLK")}
-    areas = {}
-    for cell, names in wanted.items():
-        text = (spice.ROOT / "cells" / f"{cell}.spice").read_text()
-        for name in names:
-            found = re.search(rf"^{name}\s.*?\bw=([\d.]+)\s+l=([\d.]+)", text, re.MULTILINE)
-            if not found:
-                raise measure.MeasurementError(f"{cell}: no device {name}")
-            areas[name] = float(found[1]) * float(found[2])
-    return areas
+    """Total gate area (um2) of each matched group, read from the schematics."""
+    shaper, membrane = rate_spread.devices("watnel_shaper"), rate_spread.devices("watnel_membrane")
+    groups = {
+        "pair_in": (shaper, r"XMPI\d"), "pair_ref": (shaper, r"XMPR\d"),
+        "load_in": (shaper, "XMNI"), "load_copy": (shaper, "XMNC"),
+        "bank": (shaper, r"XMNX\d+"), "high": (shaper, r"XMNH\d+"), "low": (shaper, "XMNL"),
+        "mirror_in": (membrane, r"XMPM\d[AB]"), "mirror_copy": (membrane, r"XMPC[AB]"),
+        "leak_in": (membrane, r"XMNLD\d+"), "leak": (membrane, "XMNLK"),
+    }
+    return {name: rate_spread.area(table, pattern)[1] for name, (table, pattern) in groups.items()}
 
 
 def jitter_estimate(env, code, models):

@@ -69,25 +69,48 @@ def figures_intercept(folder):
     return {"offset_mv": (crossings[0] - float(trace["v(vint)"][-1])) * 1e3}
 
 
-def figures_startup(folder):
+BIAS_OUTPUTS = ("ib_tail", "ib_leak", "ib_schmitt", "ib_oneshot")
+
+
+def settling(folder, prefix, suffixes):
+    """Settling time of every bias output after each ramp in each range, against
+    the operating point of the same range, and the worst of them.
+
+    suffixes name the copies of each output in the traces ("" for one tap,
+    "0" to "3" for four), and the worst of each run is kept as well.
+    """
     figures, worst_runs = {}, []
     for band in ("high", "low"):
-        targets = read_values(folder / f"startup_target_{band}.txt")
+        targets = read_values(folder / f"{prefix}_target_{band}.txt")
         for ramp in ("fast", "slow"):
-            trace = measure.read_trace(folder / f"startup_{ramp}_{band}.txt")
+            trace = measure.read_trace(folder / f"{prefix}_{ramp}_{band}.txt")
             ramp_end = targets[f"ramp_end_{ramp}"]
             worst = 0.0
-            for output in ("ib_tail", "ib_leak", "ib_schmitt", "ib_oneshot"):
-                column = f"i(vsense_{output})"
-                if column not in trace or column not in targets:
-                    raise measure.MeasurementError(f"startup: no trace or target for {output} in the {band} range")
-                settle = measure.settle_ms(trace["time"], abs(trace[column]), abs(targets[column]), ramp_end)
-                figures[f"settle_{ramp}_{band}_{output}_ms"] = settle
-                worst = max(worst, settle)
+            for suffix in suffixes:
+                for output in BIAS_OUTPUTS:
+                    column = f"i(vsense_{output}{suffix})"
+                    if column not in trace or column not in targets:
+                        raise measure.MeasurementError(
+                            f"{prefix}: no trace or target for {output}{suffix} in the {band} range")
+                    settle = measure.settle_ms(trace["time"], abs(trace[column]), abs(targets[column]), ramp_end)
+                    figures[f"settle_{ramp}_{band}_{output}{suffix}_ms"] = settle
+                    worst = max(worst, settle)
             figures[f"settle_{ramp}_{band}_ms"] = worst
             worst_runs.append(worst)
     figures["settle_ms"] = max(worst_runs)
     return figures
+
+
+def figures_startup(folder):
+    return settling(folder, "startup", ("",))
+
+
+TILE_CHANNELS = ("0", "1", "2", "3")
+
+
+def figures_tile_startup(folder):
+    """Settling of the sixteen bias outputs of a tile's four taps."""
+    return settling(folder, "tile_startup", TILE_CHANNELS)
 
 
 def figures_schmitt(folder):
@@ -99,8 +122,8 @@ def figures_schmitt(folder):
 
 # design ratio of each tap output to the master current, by range
 TAP_RATIOS = {
-    "high": {"ib_tail": 1.0, "ib_leak": 0.1, "ib_schmitt": 0.1, "ib_oneshot": 0.05},
-    "low": {"ib_tail": 1.0, "ib_leak": 0.01, "ib_schmitt": 0.1, "ib_oneshot": 0.05},
+    "high": {"ib_tail": 0.5, "ib_leak": 0.1, "ib_schmitt": 0.1, "ib_oneshot": 0.05},
+    "low": {"ib_tail": 0.5, "ib_leak": 0.01, "ib_schmitt": 0.1, "ib_oneshot": 0.05},
 }
 TAP_MASTERS = ("nominal", "low", "high")
 TAP_TOLERANCE_PCT = 5.0
@@ -130,6 +153,7 @@ def figures_tap(folder):
 BENCHES = {
     "intercept": figures_intercept,
     "startup": figures_startup,
+    "tile_startup": figures_tile_startup,
     "schmitt": figures_schmitt,
     "tap": figures_tap,
 }

@@ -29,7 +29,8 @@ def main():
         values = {}
         for high_range in (True, False):
             band = channel.BAND[high_range]
-            trace = channel.transient(env, f"silent_{band}", env["vint"], OFFSET, high_range, code, RUN, MAX_STEP)
+            trace = channel.transient(env, f"silent_{band}", env["vint"], OFFSET, high_range, code, RUN, MAX_STEP,
+                                      loose=True, silent=True)
             values[f"spikes_{band}"], values[f"spikes_power_up_{band}"] = count(trace)
             print(f"silent: {band} range, {values[f'spikes_{band}']} spikes in {RUN} s", flush=True)
 

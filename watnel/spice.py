@@ -4,6 +4,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -72,3 +73,17 @@ def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def report(bench, compute, errors):
+    """Print the figures that compute() returns, with the bench's CPU seconds, or
+    the error that it raised; returns the exit status."""
+    try:
+        values = compute()
+    except errors as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    values["cpu_s"] = cpu_seconds()
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0

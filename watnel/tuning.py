@@ -66,7 +66,7 @@ def curve(env, code, high_range, currents):
     # run below the intercept for two intervals of the slowest input
     input_mv = INPUTS_MV[0]
     trace = channel.transient(env, f"tuning_{label(band, input_mv)}", vint, input_mv / 1000, high_range, code,
-                              silent_length(rates, lengths), channel.MAX_STEP[high_range])
+                              silent_length(rates, lengths), channel.MAX_STEP[high_range], loose=True, silent=True)
     silent = trace.edges().size
     lengths[input_mv] = trace.length()
     print(f"tuning: {band} range {input_mv} mV, {silent} spikes in {trace.length() * 1e3:.4g} ms", flush=True)
