@@ -85,10 +85,11 @@ pin-loads: $(DEPS) layout
 	$(SIM) pin_loads --corner slow_cold --at vint=0.3,0.8
 	$(SIM) pin_loads --corner fast_hot --at vint=0.3,0.8
 
-# crossings outside CI: each block's shortest bench once at each crossing
+# crossings outside CI: each block's shortest bench, and the tile's start-up, once at each crossing
 # corner of crossings/watnel.toml, rates at the searched code; every log is
 # kept in build/crossings and the results are recorded in doc/crossings.md
 CROSS := signoff sim crossings/watnel.toml
+CROSS_TILE := signoff sim crossings/watnel_tile.toml
 CROSS_CORNERS := ss_cold_high_supply ff_hot_low_supply ss_passives_low ff_passives_high ff_cold_low_supply
 crossings: $(DEPS) layout
 	@mkdir -p build/crossings
@@ -103,6 +104,9 @@ crossings: $(DEPS) layout
 	    $(CROSS) $$bench --corner $$corner --at vint=0.3,0.8 > build/crossings/$$bench.$$corner.log 2>&1; \
 	    echo "exit $$?" >> build/crossings/$$bench.$$corner.log; tail -n 8 build/crossings/$$bench.$$corner.log; \
 	  done; \
+	  echo "== tile_startup at $$corner"; \
+	  $(CROSS_TILE) tile_startup --corner $$corner > build/crossings/tile_startup.$$corner.log 2>&1; \
+	  echo "exit $$?" >> build/crossings/tile_startup.$$corner.log; tail -n 4 build/crossings/tile_startup.$$corner.log; \
 	  echo "== intercept at $$corner"; \
 	  $(CROSS) intercept --corner $$corner --samples 0 --at vint=0.3,0.8 > build/crossings/intercept.$$corner.log 2>&1; \
 	  echo "exit $$?" >> build/crossings/intercept.$$corner.log; tail -n 4 build/crossings/intercept.$$corner.log; \

@@ -30,10 +30,6 @@ IRREGULAR = 0.05
 SLOW_RAMP = 1e-3
 SILENCE_STEP = {True: 50e-6, False: 100e-6}
 
-# The crosstalk figure compares two runs at the same settings, which share any
-# error of the step, so those runs take twice the usual maximum steps.
-CROSSTALK_STEP = {True: 20e-6, False: 100e-6}
-
 # The high range's full-scale run holds three spikes down to 300 Hz, so the power covers
 # one whole period of every channel.
 HIGH_RUN = 10e-3
@@ -249,7 +245,9 @@ def neighbour_runs(env, code, high_range, interval, width):
     """Channel 0 at VINT + 180 mV with its neighbours below their intercepts and then at
     full scale, and channel 0 below its intercept for NEIGHBOUR_RUN while they fire."""
     band = channel.BAND[high_range]
-    step = CROSSTALK_STEP[high_range]
+    # At twice the usual step the victim's interval moved by up to 0.8% with its
+    # neighbours' spikes at fast_hot, against 0.07 to 0.17% at 10, 5 and 2 us.
+    step = channel.MAX_STEP[high_range]
     points = [(env["vint"], FULL_SCALE, high_range), (APART_VINTS[0], VICTIM, high_range)]
     full_current, victim_current = channel.net_currents(env, f"tile_current_{band}", code, points)
     length = victim_length(interval, width, victim_current, full_current)
