@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 SIM := signoff sim signoff/watnel.toml
 
-.PHONY: all test unit signoff cpu-times tuning schmitt-thresholds shaper-headroom power-steps range-mismatch pin-loads rate-spread crossings model-records channel-corners datasheet layout layout-png clean
+.PHONY: all test unit signoff cpu-times tuning schmitt-thresholds shaper-headroom power-steps range-mismatch pin-loads rate-spread solver-settings crossings model-records channel-corners datasheet layout layout-png clean
 
 all: test
 
@@ -78,6 +78,16 @@ TILE := signoff sim signoff/watnel_tile.toml
 rate-spread: $(DEPS) layout
 	$(TILE) spread_model --corner typical --schematic
 	$(TILE) tile_spread --corner typical --samples 30 || echo "tile_spread: a row is missed, see above"
+
+# solver settings outside CI: the tuning bench at typical and the first five samples
+# of the tile's spread, each at the usual settings and then with every run at
+# reltol 1e-4 and half the usual maximum step (--at strict=1); the results are
+# recorded in doc/sweeps.md
+solver-settings: $(DEPS) layout
+	$(SIM) tuning --corner typical || echo "tuning: a row is missed, see above"
+	$(SIM) tuning --corner typical --at strict=1 --out build/signoff/watnel.sim.tuning_strict || echo "tuning: a row is missed, see above"
+	$(TILE) tile_spread --corner typical --samples 5 --out build/signoff/watnel_tile.sim.spread_usual || echo "tile_spread: a row is missed, see above"
+	$(TILE) tile_spread --corner typical --samples 5 --at strict=1 --out build/signoff/watnel_tile.sim.spread_strict || echo "tile_spread: a row is missed, see above"
 
 # current that VIN sources and VINT draws with VIN at 0 V, every corner, both VINT ends
 pin-loads: $(DEPS) layout

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from watnel import channel, measure, post, tile, tile_spread
+from watnel import channel, measure, post, spice, tile, tile_spread
 from test_measure import spike_train, write_trace
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -215,6 +215,23 @@ def test_irregular_intervals_known_answer():
 def test_loose_runs_tighten_reltol_before_the_step():
     assert channel.settings(20e-6, True) == [(20e-6, 1e-3), (20e-6, 1e-4), (10e-6, 1e-4)]
     assert channel.settings(20e-6, False) == [(20e-6, 1e-4), (10e-6, 1e-4), (5e-6, 1e-4)]
+
+
+def test_strict_runs_take_half_the_step_at_the_usual_reltol(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_STRICT", "1")
+    assert channel.settings(20e-6, True) == [(10e-6, 1e-4), (5e-6, 1e-4), (2.5e-6, 1e-4)]
+    assert channel.settings(20e-6, False) == [(10e-6, 1e-4), (5e-6, 1e-4), (2.5e-6, 1e-4)]
+    monkeypatch.setenv("SIGNOFF_STRICT", "1.0")
+    assert channel.settings(20e-6, True)[0] == (10e-6, 1e-4)
+    monkeypatch.setenv("SIGNOFF_STRICT", "0")
+    assert channel.settings(20e-6, True)[0] == (20e-6, 1e-3)
+
+
+def test_strict_setting_garbled_fails(monkeypatch):
+    for text in ("yes", "2", "0.5"):
+        monkeypatch.setenv("SIGNOFF_STRICT", text)
+        with pytest.raises(spice.SimulationError):
+            channel.settings(20e-6, True)
 
 
 def test_refined_stops_at_the_first_clean_run():

@@ -1,6 +1,7 @@
 """Whole-channel runs of the command benches."""
 
 import math
+import os
 import re
 
 from watnel import measure, post, spice, trim
@@ -143,11 +144,28 @@ def transient(env, name, vint, offset, high_range, code, length, max_step, searc
     return refined(name, run, fault, settings(max_step, loose))
 
 
+def strict():
+    """True when signoff's --at strict=1 asks for every run at RELTOL and half
+    its usual maximum step, to measure what the usual settings cost."""
+    text = os.environ.get("SIGNOFF_STRICT", "")
+    if not text:
+        return False
+    try:
+        value = float(text)
+    except ValueError:
+        value = None
+    if value not in (0.0, 1.0):
+        raise spice.SimulationError(f"unreadable SIGNOFF_STRICT {text!r}, 0 or 1 expected")
+    return value == 1.0
+
+
 def settings(max_step, loose=False):
     """Step and reltol of a run and of its repeats after a fault. A loose run,
     which reads a rate to a percent or counts spikes, starts at reltol LOOSE,
     at which a spike costs about a quarter of the points that it does at
     RELTOL, and its first repeat is at RELTOL."""
+    if strict():
+        return halving(max_step / 2)
     if loose:
         return [(max_step, LOOSE), (max_step, RELTOL), (max_step / 2, RELTOL)]
     return halving(max_step)
