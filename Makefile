@@ -162,7 +162,7 @@ layout-png: layout
 	@for cell in watnel watnel_bias watnel_tap; do \
 	  $(PYTHON) layout/picture.py build/gds/$$cell.gds doc/$$cell.png || exit 1; \
 	done
-	$(PYTHON) layout/picture.py build/gds/watnel_shaper.gds doc/shaper_pair.png -1 21.5 123 36.8
+	$(PYTHON) layout/picture.py build/gds/watnel_shaper.gds doc/shaper_pair.png -1 27.7 123 39.8
 
 clean:
 	rm -rf build
