@@ -8,12 +8,15 @@ plan added T1 to T7. The spread shaper was then proposed and given with the
 specification and the plan to one more reader, who worked cases against it at
 the worst corners (V1 to V5). The crossings and the finer time step found C1
 and C2, and the drawn and extracted blocks E1 to E4. A reading of the first
-drawing found L1 to L5, and a reading of the tile plan U1 to U5, of which
-U2 to U5 belong to the tile and stay open until it is built. The split of
+drawing found L1 to L5, and a reading of the tile plan U1 to U5. The split of
 the reference into per-channel taps was then given with the specification and
 the plan to one more reader, who worked cases against it at the worst corners
 (W1 to W4), from schematic simulations of one reference with four taps and
-whole slices and from hand estimates where a row says so. The table keeps each failing case, its severity, the fix or the reason
+whole slices and from hand estimates where a row says so. The sizing of
+the channel for four channels on one trim code was then given with the
+specification and the plan to one more reader, who worked cases against it at
+the worst corners (X1 to X3), from schematic simulations of the proposed
+cells. The table keeps each failing case, its severity, the fix or the reason
 for none, and the test or run that covers it. Figures of R1 to R9, S1 to S3, E1 to E4 and L1 to L5 come from the last sign-off runs,
 with every block extracted. The others were taken when they were found, from
 schematic simulations or with the core (the bias block and the shaper)
@@ -37,7 +40,8 @@ when none is; the ``make`` targets are described in the README.
      - Code 13 is nominal, and the search's target is 354 Hz, the middle of
        the extracted channel's window. C_m is sized from the measured upper
        threshold (0.96 V at typical) and the extracted node's own capacitance
-       to four 1.07 pF MIM units (4.6 pF on the node in all), and the spike
+       to four 1.0 pF MIM units (4.30 pF on the node in all at half the
+       threshold, model bench at typical), and the spike
        is about 7% of the period.
      - The rate bench prints the searched code, 13 at typical with every
        block extracted, within 13 plus or minus two.
@@ -49,7 +53,7 @@ when none is; the ``make`` targets are described in the README.
        steps, built from repeated units. The search bisects for the first code
        at or above 354 Hz, then simulates both neighbours and keeps the nearer,
        in at most eight simulations.
-     - The rate bench prints code 26 at slow_cold and 3 at
+     - The rate bench prints code 25 at slow_cold and 3 at
        fast_hot, inside 1 to 30. ``tests/test_trim.py`` drives the search with
        known monotonic rate tables, both ends of the code range, targets beyond
        it, ties and a falling table.
@@ -296,8 +300,9 @@ when none is; the ``make`` targets are described in the README.
      - Left no trim headroom at slow_cold.
      - The membrane's MIM units went from 23 x 23 to 22 x 22 um. With the
        shorter spike of E4 and the trim target at 354 Hz they are 23 x 23 um
-       again (doc/failures.md, Margins).
-     - The rate bench in ``signoff`` prints the codes, 13, 26 and 3 at typical,
+       again, and 22.3 x 22.3 um since the membrane's mirror became 2:1 for
+       the tile (doc/failures.md, Margins).
+     - The rate bench in ``signoff`` prints the codes, 13, 25 and 3 at typical,
        slow_cold and fast_hot.
    * - E4
      - With every block extracted the range ratio read 8.79 at fast_hot,
@@ -371,44 +376,63 @@ when none is; the ``make`` targets are described in the README.
      - Blocks reference_settling of the tile.
      - The reference drives only the NMOS lines nbias and ncasc. Each
        channel's watnel_tap turns them into its own PMOS diode, so its
-       outputs load that diode alone. The start-up bench runs the reference
-       with one extracted tap in both ranges and judges its four outputs.
-     - reference_settling in ``signoff run signoff/watnel_bias.toml`` and in
-       ``signoff`` (both ranges, four outputs); the tile's start-up row, which
-       is pending.
+       outputs load that diode alone. The tile's start-up bench runs the
+       reference with four extracted taps, each output into copies of its
+       client's diodes, from 10 us and 1 ms ramps in both ranges, and judges
+       all sixteen outputs: 1.69 ms at slow_cold.
+     - reference_settling in ``signoff run signoff/watnel_tile.toml``
+       (tile_startup) and in ``signoff`` and ``signoff run
+       signoff/watnel_bias.toml`` (one tap).
    * - U2
      - The range current ratio spreads 4.0% over mismatch (9.92 plus or minus
        0.40, 30 samples), so at fast_hot the range ratio reads 7.8 at three
        sigma, and in a tile the slowest low range 29.4 Hz.
      - rate_fs_low and range_ratio fail on 0.5 to 1% of channels.
-     - Open. The bank and both range outputs are to be built from larger
-       units with the tile's spread allocation.
-     - The range ratio's spread row and the tile's low-range spread row,
-       which are pending (range-ratio-spread, tile-spread).
+     - The bank and both range outputs are built from the same W=5 L=10 unit,
+       six times the former unit's area at its W/L. The current ratio now
+       spreads 1.62% (10.02 plus or minus 0.162 over 30 samples, extracted
+       blocks), and the low range between the channels of a tile 3.05%.
+     - range_ratio_spread (at most 2%) in ``signoff``; tile_spread_low (at
+       most 3.5%) in ``signoff run signoff/watnel_tile.toml``;
+       ``make range-mismatch``.
    * - U3
      - Every tile row on the extracted tile would cost about 320 CPU-minutes
        against 24 in hand.
      - Blocks CI.
      - The tile's rows run on extracted leaf blocks under the hand-written
        tile and slice in a models configuration, and only
-       rate_fs_high_extracted runs on the drawn tile. The channel's runs were
-       shortened to make room (doc/cpu_times.md).
-     - CI on a clean clone: 15 min 53 s and 104.6 CPU-minutes, before the
-       tile's benches, which are pending.
+       rate_fs_high_extracted runs on the drawn tile, which is not built yet.
+       Runs that read a rate to a percent or count spikes start at a looser
+       reltol, and the configurations run side by side (X1).
+     - CI on a clean clone (README, CI time; doc/cpu_times.md).
    * - U4
      - Reaching 3% between channels needs every device group sized, not only
        the membrane copy and the tail source, and the model reads mismatch
        high.
      - Risks the spread row and the area budget.
-     - Open. The spread is to be allocated by group (W1 and W2 above).
-     - The tile's spread rows, which are pending (tile-spread).
+     - Every group was sized with its W/L kept, against the allocation, from
+       a model that takes I_D/g_m from operating points and from Monte Carlo
+       runs of each group alone. The model's shares are 1.49% for the
+       membrane's copy and 1.54% for the tail source against 1.4% each, and
+       0.54% for the leak and the Schmitt trigger together against 0.5%,
+       which the other groups' margins carry (2.54% in all against 2.6%).
+       The tile's Monte Carlo reads 2.26% in the high range. The slice's
+       blocks grew to 38,019 um2, over the tile's area goal, which stands with
+       the tile's drawing (doc/failures.md).
+     - tile_spread_high (at most 3%) and tile_spread_low in ``signoff run
+       signoff/watnel_tile.toml``; ``make rate-spread`` (doc/sweeps.md);
+       layout-tile in signoff/pending.
    * - U5
      - A trim search on the mean of four channels lets one dead or split
        channel pull the other three off their windows.
      - One bad slice spoils four channels.
-     - Open. The tile's search is to run on the mean of its two middle
-       channels and print every channel's rate.
-     - The tile's function rows, which are pending.
+     - The tile's search runs on the mean of its two middle channels and
+       prints every channel's rate at each code. With one slice's lines
+       swapped it still kept code 13, where the three good channels read
+       353.73 Hz and the faulty one 483.6 Hz.
+     - function_typical and function_corners in ``signoff run
+       signoff/watnel_tile.toml`` and its fault tile_lines;
+       ``tests/test_tile.py``.
    * - W1
      - A Monte Carlo of 400 taps (16 on one reference, 25 seeds, typical)
        spread ib_tail by 0.70%, ib_leak by 2.89%, ib_schmitt by 3.05% and
@@ -416,21 +440,25 @@ when none is; the ``make`` targets are described in the README.
        tile transient the tap adds 0.75% to the high-range spread, over its
        0.7% share, and 0.65% of that comes from the NMOS tail sink.
      - Risks the tile's spread row.
-     - Open. The tail sink and the master are to be sized with the tile's
-       spread allocation (about four times the gate area at the same W/L
-       gives about 0.5%).
-     - The tile's spread rows, which are pending (tile-spread).
+     - The tail sink is five units of W=4 L=16 on one shared cascode node,
+       and the master's diode units are the same unit. The tap's share is
+       0.64% in the spread model (0.85% from a Monte Carlo of the tap alone
+       with W=3 L=12 units, before they grew to W=4 L=16).
+     - tile_spread_high in ``signoff run signoff/watnel_tile.toml``;
+       ``make rate-spread``.
    * - W2
      - model/spread.py held 13.89 mV um for pfet_01v8_lvt, where the kit's
        card holds 10.89, and took one slope factor (1.3) where an operating
        point gives 1.57 for nfet_01v8 and 1.87 for pfet_01v8_lvt. One factor
        fitted on the intercept would then under-read the NMOS groups.
      - The sizing of the tile's groups would rank them wrongly.
-     - The coefficients are now the kit's four values. The slope factor per
-       device type and the check of each group by Monte Carlo come with the
-       tile's spread allocation.
-     - ``tests/test_model.py`` holds the four coefficients; the tile's spread
-       rows, which are pending.
+     - The coefficients are now the kit's four values. The rate spread model
+       takes I_D/g_m of each group's input device from an operating point
+       instead of a slope factor, and each group was checked by a Monte
+       Carlo of that group alone (doc/sweeps.md). The intercept estimate
+       still takes one slope factor of 1.3, and reads 20% low (doc/model.md).
+     - ``tests/test_model.py`` and ``tests/test_rate_spread.py``; the
+       spread_model bench of ``signoff/watnel_tile.toml``.
    * - W3
      - The start-up bench held RANGE high, but the low range's ib_leak settles
        last (1.27 ms at slow_cold with a 10 us ramp, against 0.96 ms for the
@@ -446,11 +474,67 @@ when none is; the ``make`` targets are described in the README.
        0.10 and 0.50 V and fire low, 93 and 332 us wide, so the split check
        does not catch them. At 2 us they did not occur.
      - The tile's silence and crosstalk rows would count solver events.
-     - Open. The tile's benches must run at 2 us or less while neighbours
-       fire, and treat a spike with vmem below the lower threshold before
-       its edge as a solver fault.
-     - The tile's crosstalk and silence rows, which are pending
-       (tile-crosstalk).
+     - Every tile run with a spike before its input step, a spike on a
+       channel held below its intercept, a pulse under 50 us or a crosstalk
+       victim whose intervals differ by more than 5% is repeated at reltol
+       1e-4 and then at half the step, and what the last run shows stands,
+       so a spike that stays is counted. The crosstalk runs take 10 us (high
+       range) and 50 us (low range): at fast_hot the high-range figure read
+       0.088, 0.173 and 0.068% at 10, 5 and 2 us. A spurious spike in a
+       full-scale run moves its channel's rate and fails the function rows.
+       The proposed check of vmem before each edge was not built.
+     - tile_silent_beside, tile_power_up_silent and tile_crosstalk in
+       ``signoff run signoff/watnel_tile.toml``; ``make solver-settings``
+       (doc/sweeps.md).
+   * - X1
+     - The tile's benches as first proposed would cost about 119 CPU-minutes
+       on top of CI's 100.8, about 220 against the limit of 200: a spread
+       bench of 106 s a sample, a start-up deck with four whole slices
+       (16 CPU-minutes), and a fault run that repeats the tile bench.
+     - Blocks the CI budget.
+     - The start-up deck holds the taps with copies of their clients'
+       diodes and the power-up spikes of the slices are counted in every
+       tile bench run; runs that read a rate to a percent or count spikes
+       start at reltol 1e-3; the configurations run side by side; the tile
+       bench ends after the full-scale runs when a channel misses, so the
+       fault run costs one search and one full-scale run. Each bench's CPU
+       time was measured (doc/cpu_times.md).
+     - CI on a clean clone (README, CI time).
+   * - X2
+     - In 2 of 30 tile samples at a 10 us step a channel's first spike came
+       out as a whole spike and a 1.7 us pulse 0.1 us later, and those tiles
+       read a spread of 177%, so the row's mean read 13.9%.
+     - A false fail of the spread row.
+     - The tile's runs take the channel's split check: a pulse under 50 us
+       repeats the run at reltol 1e-4 and then at half the step. The spread
+       estimator raises an error on a channel with fewer than two spikes or
+       a rate that is not finite and positive.
+     - tile_spread_high and tile_spread_low in ``signoff run
+       signoff/watnel_tile.toml``; ``tests/test_tile.py``.
+   * - X3
+     - The allocation is not met group by group: the Schmitt trigger's
+       threshold alone adds about 0.57% of rate against 0.5% for it and the
+       leak together, and the membrane's copy about 1.50% against 1.4%
+       (hand estimates from simulated sigmas).
+     - Low; the totals hold.
+     - Not fixed. The spread model reads 0.48% for the Schmitt trigger, 0.54%
+       with the leak, and 1.49% for the membrane's copy; the other groups'
+       margins carry them (doc/sweeps.md, rate spread).
+     - ``make rate-spread``.
+
+The reader of the tile's sizing also worked these cases on the proposed
+schematic cells, which held: at least 0.26 V across every device of the
+shaper, the tap and the membrane at ss, 0 C and 1.62 V except the linear
+halves of the series pairs (about 23 mV by design); membrane leakage of
+0.64 pA at ff, 70 C against 4 pA; a net current 11.3 to 13.4% of full scale
+below zero at VINT − 50 mV at every corner tried; settling of one reference
+with four taps and four whole slices within 1.05 ms with no spike; trimmed
+range ratios of 9.23 to 9.34; a spread between channels of 2.21% (high range,
+28 unsplit samples) and 2.91% (low range); 103.2 nW per channel; the c4(4)
+estimator and the kit's ``mult`` parameter used for the group runs; the
+swapped-lines fault raising the net membrane current by 52%; and crosstalk of
+0.12% (high range) and 0.01% (low range) at typical. These were not rerun on
+the drawn or extracted design except where a row above says so.
 
 The reader of the spread shaper also worked these cases, which held: tuning
 steps of at least 13% of full scale in both ranges, silence below the

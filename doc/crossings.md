@@ -10,21 +10,21 @@ The three sign-off corners pair the slow process with low supply and cold, and t
 | ff_passives_high | ff | 1.98 V | 70 C | high |
 | ff_cold_low_supply | ff | 1.62 V | 0 C | low |
 
-At each corner `make crossings` runs each block's shortest bench once: startup (bias block and tap), schmitt (Schmitt trigger), headroom (shaper, both VINT ends), intercept (shaper and membrane, no mismatch, both VINT ends) and rate, which runs the trim search and then the membrane, Schmitt trigger and one-shot in the whole channel at both VINT ends and both supply ends. Every block is simulated from its extracted layout. Every log is kept in `build/crossings/`. The figures below were copied from one run of `make crossings` after the reference was split from the per-channel tap, with every block drawn, the 14 x 14 um one-shot capacitor, the 23 x 23 um membrane units and the trim target at 354 Hz.
+At each corner `make crossings` runs each block's shortest bench once: startup (bias block and one tap), schmitt (Schmitt trigger), headroom (shaper, both VINT ends), intercept (shaper and membrane, no mismatch, both VINT ends) and rate, which runs the trim search and then the membrane, Schmitt trigger and one-shot in the whole channel at both VINT ends and both supply ends. It also runs the tile's start-up deck (the reference and four taps) from `crossings/watnel_tile.toml`, the tile's configuration with the same five corners. Every block is simulated from its extracted layout. Every log is kept in `build/crossings/`. The figures below were copied from one run of `make crossings` on the channel resized for the tile, with every block drawn, the 22.3 x 22.3 um membrane units and the trim target at 354 Hz.
 
 ## Results at each corner
 
-| Corner | settle_ms | V_H, V_L | Least pair V_SD | Intercept offset | Trim code | High range | Low range | Ratio | Shortest spike |
-|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_high_supply | 1.00 ms | 1.083, 1.003 V | 0.204 V | 20.7, 22.3 mV | 26 | 305.2 to 346.1 Hz | 33.20 to 37.88 Hz | 9.14 to 9.19 | 190 us |
-| ff_hot_low_supply | 0.22 ms | 0.848, 0.676 V | 0.216 V | 22.3, 24.0 mV | 3 | 392.3 to 431.3 Hz | 43.27 to 47.91 Hz | 9.00 to 9.07 | 134 us |
-| ss_passives_low | 0.94 ms | 1.096, 1.026 V | 0.199 V | 21.2, 22.9 mV | 6 | 306.3 to 346.5 Hz | 33.47 to 38.17 Hz | 9.08 to 9.15 | 193 us |
-| ff_passives_high | 0.13 ms | 0.832, 0.645 V | 0.223 V | 21.3, 23.0 mV | 21 | 390.4 to 430.4 Hz | 42.76 to 47.33 Hz | 9.09 to 9.13 | 134 us |
-| ff_cold_low_supply | 0.60 ms | 0.950, 0.853 V | 0.137 V | 23.1, 25.0 mV | 3 | 304.0 to 340.4 Hz | 33.28 to 37.67 Hz | 9.04 to 9.13 | 193 us |
+| Corner | settle_ms, one tap | settle_ms, four taps | V_H, V_L | Least pair V_SD | Intercept offset | Trim code | High range | Low range | Ratio | Shortest spike |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_high_supply | 1.37 ms | 1.46 ms | 1.093, 0.951 V | 0.195 V | 22.0, 23.5 mV | 25 | 309.9 to 344.0 Hz | 33.88 to 37.80 Hz | 9.10 to 9.15 | 199 us |
+| ff_hot_low_supply | 0.32 ms | 0.39 ms | 0.875, 0.685 V | 0.195 V | 24.9, 26.5 mV | 3 | 388.8 to 420.6 Hz | 42.98 to 46.61 Hz | 9.02 to 9.05 | 135 us |
+| ss_passives_low | 1.27 ms | 1.34 ms | 1.105, 0.995 V | 0.190 V | 22.2, 23.7 mV | 5 | 306.7 to 339.6 Hz | 33.65 to 37.44 Hz | 9.07 to 9.12 | 206 us |
+| ff_passives_high | 0.23 ms | 0.35 ms | 0.859, 0.629 V | 0.202 V | 24.5, 26.1 mV | 21 | 387.4 to 420.1 Hz | 42.60 to 46.32 Hz | 9.07 to 9.09 | 134 us |
+| ff_cold_low_supply | 0.89 ms | 0.96 ms | 0.963, 0.821 V | 0.122 V | 24.7, 26.3 mV | 3 | 308.7 to 338.6 Hz | 33.97 to 37.50 Hz | 9.03 to 9.09 | 194 us |
 
-settle_ms is the slowest of the start-up bench's four runs (both ramps in both ranges). The pair's V_SD, the intercept offsets and V_H, V_L are at the corner's own supply, the offsets at VINT = 0.3 and 0.8 V. The rates span 1.62 and 1.98 V and both VINT ends. The full-scale current changed by 2.13 to 2.61% from VINT = 0.55 V to either end. Every block worked at every crossing, and every binding row that the benches judge was met, with one exception that does not apply there: rate_fs_high_extracted, which the specification holds to 300 to 408 Hz at the typical corner only, read 413.4 and 430.4 Hz at ff_passives_high (`make crossings` exits 1 on that bench there), against the 240 to 520 Hz of rate_fs_high, which was met. The low range's slowest crossing reads 33.20 Hz, 10.7% above its 30 Hz limit, at the same supply and VINT as slow_cold.
+settle_ms is the slowest output of the start-up bench's four runs (both ramps in both ranges), with one tap (startup) and with four (tile_startup). The pair's V_SD, the intercept offsets and V_H, V_L are at the corner's own supply, the offsets at VINT = 0.3 and 0.8 V. The rates span 1.62 and 1.98 V and both VINT ends. The full-scale current changed by 1.68 to 2.08% from VINT = 0.55 V to either end. Every block worked at every crossing, and every binding row that the benches judge was met, with one exception that does not apply there: rate_fs_high_extracted, which the specification holds to 300 to 408 Hz at the typical corner only, read 407.3 and 420.1 Hz at ff_passives_high (`make crossings` exits 1 on that bench there), against the 240 to 520 Hz of rate_fs_high, which was met. The low range's slowest crossing reads 33.65 Hz, 12.2% above its 30 Hz limit, at ss_passives_low, 1.62 V and VINT = 0.8 V. The four taps settle within 2 ms at every crossing (1.46 ms at most).
 
-At ff_cold_low_supply, the case of the review's finding V3, the pair's VINT half keeps 0.137 V at VINT = 0.3 V and full scale at code 13, the nominal code at which the headroom bench runs, above the 100 mV headroom rule. The review's 90 mV was at code 0, and the search chooses code 3 at this corner.
+At ff_cold_low_supply, the case of the review's finding V3, the pair's VINT half keeps 0.122 V at VINT = 0.3 V and full scale at code 13, the nominal code at which the headroom bench runs, above the 100 mV headroom rule (0.137 V before the resizing for the tile). The review's 90 mV was at code 0, and the search chooses code 3 at this corner.
 
 ## What the crossings changed
 

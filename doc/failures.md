@@ -70,9 +70,9 @@ Each entry is a failure met while the channel was built, with its cause and the 
 
 **Cascodes out of reach of their taps.** The bias block's wide cascodes (W up to 20 um) put parts of their diffusion farther from a substrate tap than the kit's latch-up rule allows. They are now drawn as parallel W=2 L=4 units beside the mirror units. The output currents moved by less than 0.4%.
 
-**The resistor fault is seen by LVS.** The reference resistor drawn with half its legs was expected to pass LVS, because resistor bodies are not compared. netgen merges the series legs and compares their total length (1388 um against 2776 um), so LVS reports it. The extracted netlist is still simulated by the fault run, where ib_tail doubles (40.2 nA against 20.1 nA at typical). The trim search then stops at code 0, and rate_fs_high_extracted catches the fault in the channel's configuration with 422.3 and 439.9 Hz at VINT = 0.8 and 0.3 V, against at most 408 Hz. With the reference split from the tap, the last `signoff run signoff/watnel.toml` reads 425.8 and 408.7 Hz at VINT = 0.3 and 0.8 V. The reading at VINT = 0.8 V lies only 0.2% over the limit, because the design is now centred on 354 Hz at code 13, so the catch rests on VINT = 0.3 V. The row runs at the typical corner only, so that is the one corner where it is caught.
+**The resistor fault is seen by LVS.** The reference resistor drawn with half its legs was expected to pass LVS, because resistor bodies are not compared. netgen merges the series legs and compares their total length (1388 um against 2776 um), so LVS reports it. The extracted netlist is still simulated by the fault run, where ib_tail doubles (40.2 nA against 20.1 nA at typical). The trim search then stops at code 0, and rate_fs_high_extracted catches the fault in the channel's configuration with 422.3 and 439.9 Hz at VINT = 0.8 and 0.3 V, against at most 408 Hz. With the channel resized for the tile, the last `signoff run signoff/watnel.toml` reads 428.0 and 413.6 Hz at VINT = 0.3 and 0.8 V. The reading at VINT = 0.8 V lies only 1.4% over the limit, because the design is now centred on 354 Hz at code 13, so the catch rests on VINT = 0.3 V. The row runs at the typical corner only, so that is the one corner where it is caught.
 
-**Start-up fault not caught at fast_hot.** With the start-up sense gate tied to the wrong node, the reference starts from leakage alone. reference_settling catches it at typical (7.14 ms) and slow_cold (10 ms, the run length), but at fast_hot the leakage starts the loop within 0.44 ms, under the 2 ms limit (the last `signoff run signoff/watnel_bias.toml`, with one tap on the reference). The design is not changed to catch it there.
+**Start-up fault not caught at fast_hot.** With the start-up sense gate tied to the wrong node, the reference starts from leakage alone. reference_settling catches it at typical (7.33 ms) and slow_cold (10 ms, the run length), but at fast_hot the leakage starts the loop within 0.50 ms, under the 2 ms limit (the last `signoff run signoff/watnel_bias.toml`, with one tap on the reference). The design is not changed to catch it there.
 
 **MIM vias outside the top plate's enclosure.** The shared capacitor drawing spread its via3 cuts from 0.2 um inside the capm edge, which on the membrane's 23 um and the one-shot's 18 um plates left the outer cuts 0.005 and 0.055 um inside met4 against 0.065 um (KLayout rule m4.3, 912 and 88 errors). The cuts now start 0.3 um inside capm. The bias block's 10 um plate gets the same cut array as before.
 
@@ -122,8 +122,28 @@ Each entry is a failure met while the channel was built, with its cause and the 
 
 ## Model
 
-**Leak bias from the one-shot's line, caught by the model.** The planted fault `tests/faults/leak_wiring.patch` takes the membrane's leak bias from ib_oneshot in the slice netlist. The leak diodes then share the one-shot's 1 nA, so the leak stays the same in both ranges and the one-shot runs on part of its current, while the block benches that build the model never see the wiring. In the last `signoff run signoff/watnel.toml` model_agreement read 69.4, 53.9 and 70.4% at typical, slow_cold and fast_hot against at most 5%, with the low range worst (against 13.2, 14.2 and 9.4% in the high range), so the fault is caught at every corner. The miswired channel is silent at 60 mV in the low range, where a correct one fires at about 8 Hz.
+**Leak bias from the one-shot's line, caught by the model.** The planted fault `tests/faults/leak_wiring.patch` takes the membrane's leak bias from ib_oneshot in the slice netlist. The leak diodes then share the one-shot's 1 nA, so the leak stays the same in both ranges and the one-shot runs on part of its current, while the block benches that build the model never see the wiring. In the last `signoff run signoff/watnel.toml` model_agreement read 69.9, 70.2 and 71.1% at typical, slow_cold and fast_hot against at most 5%, with the low range worst (against 14.1, 15.7 and 9.3% in the high range), so the fault is caught at every corner. The miswired channel is silent at 60 mV in the low range, where a correct one fires at about 8 Hz.
 
 **Schmitt trigger bench fired twice on the slow ramp.** At slow_cold the model's Schmitt trigger bench stopped with fire rising twice on the 0.04 V/ms ramp. The second rise came 40 ns after the first, with a fall between, as the solver stepped fire back across VDD/2 while it switched. The bench now takes fire's first rise as the trip and treats a rise within 1 us of it as the same edge. A later rise still fails the bench.
 
 **Membrane leak read wrong at the trigger's trip point.** In the records at fast_hot, 1.98 V and 27 C the low range read 0 Hz. The membrane's DC sweep carried the Schmitt trigger on the node, and at 0.9 V, at its trip point, the sweep ended on a solution with −0.9 nA in the hold source, which made the net current negative below V_H. The trigger's input draws no DC current, so the DC sweeps now run without it, and the capacitance points keep it. The same point then gives 44.8 Hz, between its neighbours.
+
+## Afferent tile
+
+**Channels of one tile 7.5% apart.** The channel's mirrors were sized for one die trimmed on its own, so a tile on one trim code spread its channels' full-scale rates by 7.53% (sigma over mean, pooled within 11 tiles, schematic, typical, code 13, high range). Runs with the mismatch of one device group on at a time, through the kit's `mult` parameter, put 5.41% on the membrane's copy of the input current, 5.57% on the shaper's tail source, 1.50% on the Schmitt trigger, 1.24% on the bank and its high-range outputs, 0.86% on the tap, 0.78% on the pair and its loads, 0.61% on the one-shot and 0.43% on the leak mirror. Each group was then resized with its W/L kept (doc/sweeps.md, rate spread). The same runs on the first resized schematic put the membrane copy at 1.35%, the bank at 0.54% and the whole tile at 2.11% (9 tiles), before the tail source and the tap grew once more.
+
+**Schmitt trigger slow to hold its sense node at power-up.** The Schmitt trigger's threshold spread 2.7% with its W=0.5 L=4 and W=2 L=4 load mirror, the largest share after the two big groups. Standard-Vt load devices (W=2 and 8, L=16) cut it to 0.7% with an ideal bias, but the extracted tile then spiked on every channel 0.7 to 0.9 ms after the supply ramp at typical: the standard-Vt load needs 0.9 V of swing on pbias, which four large gates and a 0.8 nA pull-down took that long to reach, and the sense node drifted low meanwhile. Low-threshold devices of the same size settled faster, but at ff, 70 C the long L=16 load leaked too little to hold sense up in the first 40 us after a 10 us ramp, and XMG lifted gain into a spike with vmem at 7 mV, at a 0.2 us step too. Short L=4 devices held sense up but starved the gain stage or, with W=1 L=8, failed at fast_hot again. The load is now W=2 and W=8, L=16 lvt, and a 32 fF MIM capacitor from sense to vdd (XCS) carries sense up with the supply. No spike occurs from 10 us or 1 ms ramps at any corner. The capacitor adds about 50 us to the trip on a 0.35 V/ms ramp, which the trim absorbs, and the threshold spreads 0.89% (20 samples, ideal bias).
+
+**Low-range leak bias past 2 ms.** Leak mirror units four times larger (W=2 L=20) quadrupled the gate load on ib_leak, whose low-range current is one 0.2 nA tap unit, and with four taps on the reference the low-range ib_leak settled in 2.15 ms at slow_cold after a 10 us ramp. The units are now W=1.5 L=15 (1.69 ms).
+
+**The assembled channel's drops over the widened blocks.** With the larger units the shaper grew from 148 to 208 um and the membrane from 146 to 211 um. The tap's three outputs, which rose straight past the shaper's right end, then crossed it, VIN, VINT and RANGE dropped through the shaper's new tail-source row, vmem through the Schmitt trigger's and ib_oneshot through the one-shot's mirror row, and the risers past the shaper came 0.04 um from the membrane's drops on via3. The tap's outputs now rise as risers past the shaper, the drops step into the gaps between device groups or past the block, and the one-shot sits left of the membrane in its row.
+
+**A one-shot latch flipped by a long step at power-up.** The tile's start-up deck first ran with full slices at a 20 us maximum step, and at ff, 70 C gear integration set a one-shot latch 40 us into a 10 us ramp with no fire (a spike on SPIKE0 that a 5 us step does not give). The start-up deck now holds the taps with copies of their clients' diodes, and the tile bench, which runs whole slices, repeats any run with a spike before its input step at a tighter reltol and step.
+
+**Neighbours out of step.** The tile bench's first cut put each neighbour at its own intercept, so the three aggressors fired out of step and every aggressor spike cost the whole tile its small steps: the silence run took 257 s of CPU at typical. The neighbours now share one intercept and fire together, which also gives the victim their largest kick.
+
+**Crosstalk read from a step that was too long.** To save CPU time the crosstalk runs were tried at twice the usual maximum steps (20 us in the high range), on the reasoning that both runs of the comparison share the step's error. They do not: the neighbours' spikes change the steps that the solver takes, and the victim's rate at fast_hot moved by 0.82% between the quiet and the busy run, where the same pair reads 0.088, 0.173 and 0.068% at 10, 5 and 2 us (the victim's rate alone moved by 0.75% from 10 to 20 us). The crosstalk runs are back at 10 us (high range) and 50 us (low range).
+
+**Bias lines swapped at one slice, caught by the tile's function.** The planted fault `tests/faults/tile_lines.patch` swaps nbias and ncasc at the third slice of the tile netlist, a slip of the port order. That slice's tail units and turn then take the cascode line on their gates and the bias line on their cascodes, and run at a larger current. In the last `signoff run signoff/watnel_tile.toml` the search on the two middle channels still kept code 13 (353.79 Hz), and at full scale the third channel read 483.6 Hz in the high range and 53.03 Hz in the low range against 353.73 and 38.89 Hz for the other three, so function_typical reads 0. A search on the mean of all four would have put the three good channels about 8% below the 354 Hz target (a hand estimate from the search's rates at code 13, not a run).
+
+**Slice blocks too large for the tile's area goal.** The matching of four channels on one code needed larger devices: the tap's units four times their former gate area, the bank's six times, the shaper's tail source and the membrane's copy series pairs of long devices. The blocks of one slice grew from 27,685 to 38,019 um2 (signoff's area_um2 figures of the block configurations), and the assembled channel from 52,047 to 80,316 um2. The tile's area goal of 20,000 um2 per channel cannot then be met by compacting the wiring. It stands with the tile's drawing in signoff/pending (layout-tile), where the blocks' own floor plans must shrink too.

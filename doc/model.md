@@ -29,9 +29,17 @@ The model_agreement row and its figures at every corner are in the datasheet's r
 
 ## Intercept spread and jitter
 
-The intercept spread is an estimate from Pelgrom's law with the threshold mismatch coefficients of the kit's cards (sw_mm_vth0 of each device type in models_global.spice) and the gate areas read from the schematics. Each matched pair adds a current error of I · σ_ΔVT / (n U_T) at the intercept (weak inversion, n = 1.3 for every device type, which an operating point puts at 1.57 for nfet_01v8 and 1.87 for pfet_01v8_lvt): the input pair and the rectifying load at a quarter of the tail each, the bank against the output units and the membrane's PMOS copy at I_m, and the leak mirror at I_leak. Their root sum of squares, divided by the slope of the net membrane current against ΔV from the shaper bench, is the intercept sigma. The model bench prints it as intercept_sigma_high_mv and intercept_sigma_low_mv. It is an estimate, and the 30-sample Monte Carlo of the intercept bench is the figure that the specification judges. In the last `signoff run signoff/watnel.toml` it read 6.25 mV at typical (high range) against 5.03 and 5.28 mV from the Monte Carlo at VINT = 0.3 and 0.8 V, about 20% high.
+The intercept spread is an estimate from Pelgrom's law with the threshold mismatch coefficients of the kit's cards (sw_mm_vth0 of each device type in models_global.spice) and the gate areas read from the schematics. Each matched pair adds a current error of I · σ_ΔVT / (n U_T) at the intercept (weak inversion, n = 1.3 for every device type, which an operating point puts at 1.57 for nfet_01v8 and 1.87 for pfet_01v8_lvt): the input pair and the rectifying load at a quarter of the tail each, the bank against the output units and the membrane's PMOS copy at I_m, and the leak mirror at I_leak. Their root sum of squares, divided by the slope of the net membrane current against ΔV from the shaper bench, is the intercept sigma. The model bench prints it as intercept_sigma_high_mv and intercept_sigma_low_mv. It is an estimate, and the 30-sample Monte Carlo of the intercept bench is the figure that the specification judges. In the last `signoff run signoff/watnel.toml` it read 3.04 mV at typical (high range) against 3.78 and 3.96 mV from the Monte Carlo at VINT = 0.3 and 0.8 V, about 20% low. Before the mirrors were resized for the tile the same estimate read about 20% high (6.25 against 5.03 and 5.28 mV). It has not been refitted, and the cause of the change has not been traced, so it serves as a record and not for sizing.
 
 The interval jitter is an estimate from .noise. The model finds the input that gives 40 Hz (in the low range, or the high range where the low range's full scale is under 40 Hz), the bench runs .noise of the membrane current there on the bias block, tap, shaper and membrane, and `model/jitter.py` turns the spectrum into the charge that the noise adds over one interval, divided by the net current. It is printed as isi_jitter_estimate_pct. ngspice's devices are silent in transient, so the switching of the Schmitt trigger and the one-shot adds nothing to it.
+
+## Rate spread between channels
+
+`model/spread.py` also estimates how far the full-scale rates of the four channels of one tile spread on one trim code, by device group. A mirror whose devices carry the same current density multiplies its input by exp(−ΔV_T / (I_D/g_m)), so the spread of its ratio is
+
+    σ_ln = A_VT · sqrt(1/A_in + 1/A_out) / (I_D/g_m)
+
+with A_VT the kit's coefficient for the device type, A_in and A_out the gate areas on each side, and I_D/g_m from an operating point of the mirror's input device (`mirror_sigma`; `source_sigma` for devices mirrored from the shared reference, whose own mismatch moves every channel alike). With the period 1/f = t_w + C V_H / (I − I_leak), a quantity X moves the rate by d ln f / d ln X (`sensitivities`): the charge's share of the period over one minus the leak's share of the input current for the net current's source, that times minus the leak's share for the leak, minus the refractory share for the spike width, and minus the charge's share for the threshold. The groups add as a root sum of squares. `python3 -m watnel.rate_spread` (the spread_model bench of `signoff/watnel_tile.toml`, on the schematics at typical and code 13) takes the shares and I_D/g_m from operating points and a transient and prints each group's share; `make rate-spread` records them in doc/sweeps.md beside the tile's Monte Carlo. On the present design the model's sum is 2.54% against 2.26% from the Monte Carlo of the tile in the high range. The model covers the high range only.
 
 ## Records
 
